@@ -1,0 +1,53 @@
+"""Pre-trim IF offset, DAC reach and step, and LO ripple at the comparator, on the whole top cell."""
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+import measure  # noqa: E402
+from benches import offset_run, simulation  # noqa: E402
+
+# code 31.5 is the DAC's differential centre once done is high
+CODES = (32, 31, 0, 63)
+PROBES = ("v(xdut.xcomp.fp)", "v(xdut.xcomp.fn)")
+
+
+def offsets(folder, codes):
+    time, wave = measure.read_wrdata(folder / "offset_wave.txt",
+                                     ["v(if_p)", "v(if_n)", *PROBES])
+    differential = wave["v(if_p)"] - wave["v(if_n)"]
+    levels = {code: measure.average(time, differential, start, stop)
+              for code, start, stop in offset_run.windows(codes)}
+    return time, wave, levels
+
+
+def figures(levels):
+    """Offset at the DAC centre, the LSB, and the margin on the side the offset needs."""
+    step = levels[31] - levels[32]
+    offset = 0.5 * (levels[31] + levels[32])
+    margin = -levels[63] if offset >= 0 else levels[0]
+    return offset, step, margin
+
+
+def main():
+    run = simulation.corner()
+    header = pathlib.Path(run["header"]).read_text()
+    deck = offset_run.deck(header, CODES, run["vdd"], PROBES)
+    simulation.run(deck, run["folder"], "offset")
+    time, wave, levels = offsets(run["folder"], CODES)
+    offset, step, margin = figures(levels)
+
+    _, start, stop = offset_run.windows(CODES)[0]
+    comparator = wave[PROBES[0]] - wave[PROBES[1]]
+    ripple, _ = measure.tone(time, comparator, measure.LO_FREQUENCY, start, stop)
+
+    for code in CODES:
+        print(f"# IF differential at code {code}: {levels[code] * 1e3:.3f} mV")
+    print(f"# signed pre-trim offset {offset * 1e3:.3f} mV")
+    print(f"pretrim_offset_mv = {abs(offset) * 1e3:.4f}")
+    print(f"dac_lsb_mv = {step * 1e3:.4f}")
+    print(f"range_margin_mv = {margin * 1e3:.4f}")
+    print(f"ripple_mv = {ripple * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()
