@@ -20,6 +20,12 @@ def offsets(folder, codes):
     return time, wave, levels
 
 
+def lowest_node(time, wave, codes):
+    """The lowest IF node's average over the code windows: the headroom at the DAC's end codes."""
+    return min(measure.average(time, wave[node], start, stop)
+               for _, start, stop in offset_run.windows(codes) for node in ("v(if_p)", "v(if_n)"))
+
+
 def figures(levels):
     """Offset at the DAC centre, the LSB, and the margin on the side the offset needs."""
     step = levels[31] - levels[32]
@@ -47,6 +53,7 @@ def main():
     print(f"dac_lsb_mv = {step * 1e3:.4f}")
     print(f"range_margin_mv = {margin * 1e3:.4f}")
     print(f"ripple_mv = {ripple * 1e3:.4f}")
+    print(f"if_low_v = {lowest_node(time, wave, CODES):.4f}")
 
 
 if __name__ == "__main__":

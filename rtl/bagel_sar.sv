@@ -1,4 +1,4 @@
-`timescale 1ns/1ps
+`timescale 1ns/1ns
 
 // Start-up offset trim: a 6-bit successive-approximation search that drives the
 // trim DAC code d from the comparator's decisions, MSB first, two clock cycles a

@@ -1,4 +1,7 @@
-`timescale 1ns/1ps
+// Keep the precision at 1 ns: the Icarus shim reports an error whenever ngspice
+// takes back a time step longer than one tick, which a 1 ps tick turns into
+// spurious errors at every rejected step near a logic edge.
+`timescale 1ns/1ns
 
 // One input and one output vector, as ngspice's d_cosim maps its ports by position.
 module bagel_sar_cosim (
