@@ -29,7 +29,7 @@ Review of the plan
      - A .op at a frozen crossing has no tail capacitance, so M3 drops into triode and the frozen average current is about half the real one.
      - high
      - Each phase is biased at the settled transient's tail and IF values through 1 kH DC-feed inductors; ON mode removes the replica and drives vcm through the same rhigh resistors, at equal supply current.
-     - The noise and noise_modes benches print the phase-averaged M3 current over the transient's and fail outside 0.9 to 1.1.
+     - The noise and noise_modes benches print the phase-averaged M3 current over the transient's and fail outside 0.9 to 1.1: 0.974 in OFF mode and 0.975 in ON mode at tt (noise_modes), 0.974 at ff_hot (noise).
    * - R4
      - The M3 gate resistor's noise passes the frozen .noise in full at 100 kHz, although in the mixer it is commutated away; alone it would read about 58 dB of NF.
      - high
@@ -38,8 +38,8 @@ Review of the plan
    * - R5
      - A small CM replica sits near threshold, so both switches carry 12 to 25% of the M3 current at a crossing.
      - high
-     - The replica is a quarter of a switch's W/L at 5 uA, so a switch at vcm with the tail at ground carries about 20 uA, 2% of M3's current.
-     - The noise bench prints I(M1), I(M2) and I(M3) at the 0 degree phase at every corner.
+     - The replica is sized by current density. A quarter of a switch's W/L at 5 uA read 6.9% at tt and 9.8% at ff_hot in the noise bench, because the switch drains sit at the IF common mode and the replica's at vcm; the replica is now equal to a switch.
+     - The noise bench prints I(M1), I(M2) and I(M3) at the 0 degree phase and overlap_share_pct (both gates at vcm, tail at ground) at every corner: 3.16% at ff_hot with the equal replica (0.79 and 0.79 uA against 662 uA at 0 degrees).
    * - R6
      - Tones up to 8 MHz never bracket a 10 to 12 MHz pole, and the failed measure voids the gain run.
      - medium
@@ -74,7 +74,7 @@ The changed plan replaced the fixed half-unit sink by a search-shift unit, gave 
      - With R_L at 750 ohm and M3 at the budget's 1.0 mA, the IF at ss_cold with the DAC at an end code would sit near 0.61 V, below the 0.70 V floor. The circuit holds the IF common mode at 0.76 V at ss_cold because M3 runs at about 0.78 mA (0.92 mA of supply current at tt, less about 0.14 mA for the DAC, the bias mirror and the LO CM feed); the budget's current figure was stale.
      - medium
      - The budget states M3's real current with the new R_L; the headroom is measured rather than assumed.
-     - The trim bench's if_low_v at ss_cold over 20 seeds.
+     - The trim bench's if_low_v at ss_cold over 20 seeds: the lowest single IF node over codes 0, 31, 32 and 63 is 0.670 V at worst (0.670 to 0.812 V), so with the DAC at an end code one node sits 30 mV under the 0.70 V that the comparator is required to handle. The comparator's decision there on its own is not yet measured (pending); the system run at ss_cold trims with codes near the centre.
    * - C2
      - The plan does not fix the conventions that decide the search shift's side: which node a set bit steers to, the comparator's polarity and the SAR's keep rule. With the opposite conventions the shift would double the residual to 1.5 LSB while every row still passed.
      - medium
@@ -118,3 +118,32 @@ Second review of the plan
      - high
      - bagel_core is drawn as one cell from the four drawn blocks, and DRC, LVS and extraction run on it; the core benches simulate its extraction (doc/layout.md).
      - Not built yet: no block is drawn. The rule is in doc/layout.md and the cell is on the pending list.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The IIP2 tones at f_LO + 2 and 3 MHz put the third-order product 2 f1 - f2 on the same 1 MHz bin as IM2; at -30 dBm a tone it stood about 29 dB above IM2, so a single run would read IIP2 near 12 dBm instead of 37 dBm.
+     - high
+     - The iip2 bench runs the tone pair twice, the second with both tones inverted, and takes IM2 from the half sum, where odd-order products cancel.
+     - The iip2 bench fails unless IM2 stands 20 dB above the floor read in the half sum at 2 and 3 MHz; tests/test_iip2.py checks the separation on generated waveforms. At tt: 36.98 dBm.
+   * - B2
+     - A frozen phase puts the LO swing across each LO CM resistor as a DC current, so the estimate counted their 1/f noise (26% of the OFF density at 100 kHz) although they carry no DC current.
+     - medium
+     - Each held resistor's 1/f density is taken at its cycle-average current.
+     - tests/test_noise_bench.py: a steady current keeps its density, a current that swings about its mean is taken at the mean, and one with no average makes no noise.
+   * - B3
+     - M3 averages 0.75 mA at tt with the LO running, not 1 mA, and in OFF mode the tail sits at 0.14 to 0.32 V, so M3 is near triode and the switches' gate noise reaches the IF through it. OFF overlap is then not quieter than ON overlap.
+     - high
+     - Not fixed yet: the levers are in the design notes.
+     - noise_modes prints advantage_db: -0.25 dB at tt against at least 1 dB; the row is on the pending list with that figure.
+

@@ -9,7 +9,9 @@ XRN vcm g_n vss rhigh w=1u l=13.5u                               ; equal to XRP
 XMF  feed nbias vss vss sg13_lv_nmos w=5u l=2u ng=5              ; a quarter of the 20 uA reference
 XMPD feed feed vdd vdd sg13_lv_pmos w=4u l=1u ng=1               ; diode of the feed mirror
 XMPS vcm feed vdd vdd sg13_lv_pmos w=4u l=1u ng=1                ; 5 uA into the replica
-* The replica sets vcm by current density. A switch at vcm with the tail at ground carries
-* (40/10) x 5 uA = 20 uA, 2% of the M3 current, so both switches are off at each crossing.
-XMR  vcm vcm vss vss sg13_lv_nmos w=10u l=0.13u ng=2             ; a quarter of a switch
+* The replica sets vcm by current density. It equals a switch, so a switch at vcm with the
+* tail at ground carries the replica's 5 uA scaled only by its higher drain voltage (about
+* 2.5 times at 0.9 V against 0.38 V), about 12 uA or 1.6% of the 0.75 mA M3 current.
+* A quarter-size replica read 6.9% at tt and 9.8% at ff_hot, over the 5% limit.
+XMR  vcm vcm vss vss sg13_lv_nmos w=40u l=0.13u ng=8             ; equal to a switch
 .ends bagel_locm

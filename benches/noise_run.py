@@ -1,0 +1,426 @@
+"""One frozen-phase noise estimate: settled transient, 64 frozen LO phases, transconductor run, estimator."""
+import math
+import os
+import pathlib
+import re
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+import lptv
+import measure
+from benches import noise_circuit, noise_phases, simulation
+
+STOP_PERIODS = 976                      # 400 ns, several times the 50 ns M3 gate bias settling
+WINDOW_PERIODS = 100
+HOLD_INDUCTANCE = "1k"
+IF_GRID = "dec 10 10k 1meg"
+RF_GRID = f"lin 2 {simulation.LO_FREQUENCY:.6e} {3 * simulation.LO_FREQUENCY:.6e}"
+IBIAS = 20e-6
+GATES = ("g_p", "g_n")
+SWITCHES = ("xm1", "xm2")
+STIMULUS = """
+Vdd vdd 0 {vdd}
+Ibias vdd ibias {ibias}
+Vrf rf_source 0 dc 0 ac 1
+Rrf rf_source rf 50
+Rclk comp_clk 0 50
+Vcode code_high 0 {vdd}
+Rd5 code_high d5 50
+Rdone code_high done 50
+Rd4 d4 0 50
+Rd3 d3 0 50
+Rd2 d2 0 50
+Rd1 d1 0 50
+Rd0 d0 0 50
+"""
+ON_STIMULUS = """
+Vvcm vcm_source 0 {vcm}
+Rvcm vcm_source vcm 50
+"""
+
+
+@dataclass(frozen=True)
+class Mode:
+    """OFF overlap with the CM replica, or ON overlap with vcm from the bench."""
+
+    name: str
+    vcm: float = None
+
+    @property
+    def on(self):
+        return self.vcm is not None
+
+
+OFF = Mode("off")
+
+
+# circuit
+
+def library():
+    parts = [pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()]
+    parts += [(simulation.ROOT / "spice" / f"{name}.spice").read_text() for name in ("bagel_core", "bagel")]
+    parts.append(simulation.BENCH_INCLUDE.read_text())
+    return noise_circuit.read_subcircuits("\n".join(parts))
+
+
+def bench_devices(cells, mode, ibias):
+    """The top cell, its LO balun and baseband load, and the receive-state stimulus, all at one level.
+
+    In ON mode the CM replica and its feed are left out, so only the coupling caps
+    and rhigh resistors stay between vcm and the gates, and vcm comes from the bench.
+    """
+    ports = cells["bagel"].ports
+    devices = noise_circuit.flatten(cells, "bagel", {port: "0" if port == "vss" else port for port in ports})
+    if mode.on:
+        devices = [device for device in devices
+                   if device.block != "bagel_locm" or set(device.nodes) & set(GATES)]
+    devices += noise_circuit.flatten(cells, "lo_balun", {"lo_p": "lo_p", "lo_n": "lo_n", "vss": "0"},
+                                     ("lo",), "lo_balun")
+    devices += noise_circuit.flatten(cells, "baseband_load", {"if_p": "if_p", "if_n": "if_n", "vss": "0"},
+                                     ("bb",), "baseband_load")
+    stimulus = STIMULUS.replace("{ibias}", f"{ibias:.6e}")
+    if mode.on:
+        stimulus += ON_STIMULUS.replace("{vcm}", f"{mode.vcm:.6f}")
+    bench = noise_circuit.read_subcircuits(f".subckt stimulus\n{stimulus}\n.ends\n")
+    return devices + noise_circuit.flatten(bench, "stimulus", {}, (), "stimulus")
+
+
+def find(devices, block, local):
+    hits = [device for device in devices if device.block == block and device.local == local]
+    if len(hits) != 1:
+        raise noise_phases.NoiseBenchError(f"{len(hits)} devices {local} in {block}, where one is expected")
+    return hits[0]
+
+
+def current_vector(device):
+    return f"@n.{device.name}.n{device.model.lower()}[ids]"
+
+
+def _deck(title, header, devices, extra, control):
+    lines = [title, simulation.netlist(header)]
+    lines += [device.line() for device in devices]
+    lines += extra
+    lines += [".control", "set num_threads=1", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# settled transient
+
+@dataclass(frozen=True)
+class Settled:
+    """The transient's state at each frozen phase, and its averages over the window."""
+
+    phases: dict
+    if_average: dict
+    m3_average: float
+    supply_average: float
+    tail_average: float
+
+
+def transient(header, devices, folder, name):
+    m3 = find(devices, "bagel_gm", "xm3")
+    held = ["v(g_p)", "v(g_n)", "v(tail)", "v(vcm)", "v(if_p)", "v(if_n)"]
+    vectors = held + ["i(vdd)", current_vector(m3)]
+    stop = STOP_PERIODS / simulation.LO_FREQUENCY
+    control = [
+        f"save {' '.join(vectors)}",
+        f"tran 10p {stop:.6e} 0 10p",
+        f"wrdata {name}_wave.txt {' '.join(vectors)}",
+    ]
+    deck = _deck("* BAGEL receive state with the LO running", header, devices, [], control)
+    simulation.run(deck, folder, name)
+
+    time, wave = measure.read_wrdata(pathlib.Path(folder) / f"{name}_wave.txt", vectors)
+    start = stop - WINDOW_PERIODS / simulation.LO_FREQUENCY
+    phases = {vector[2:-1]: noise_phases.phase_values(time, wave[vector], simulation.LO_FREQUENCY,
+                                                      stop, WINDOW_PERIODS)
+              for vector in ("v(g_p)", "v(g_n)", "v(tail)", "v(vcm)")}
+    return Settled(
+        phases=phases,
+        if_average={net: measure.average(time, wave[f"v({net})"], start, stop) for net in ("if_p", "if_n")},
+        m3_average=measure.average(time, wave[current_vector(m3)], start, stop),
+        supply_average=-measure.average(time, wave["i(vdd)"], start, stop),
+        tail_average=measure.average(time, wave["v(tail)"], start, stop),
+    )
+
+
+# frozen phases
+
+def injection_nets(devices):
+    """Nets that a noise current flows into; nets driven straight by a bench source are AC ground."""
+    driven = {device.nodes[0] for device in devices
+              if device.letter == "v" and device.nodes[1] == noise_circuit.GROUND}
+    found = {}
+    for device in devices:
+        if device.letter in "xr":
+            for node in noise_phases.terminals(device):
+                if node != noise_circuit.GROUND and node not in driven:
+                    found.setdefault(node, None)
+    return list(found)
+
+
+def phase_deck(header, devices, settled, mode, nets):
+    held = {net: settled.phases[net] for net in ("g_p", "g_n", "tail")}
+    held.update({net: np.full(noise_phases.PHASE_COUNT, value) for net, value in settled.if_average.items()})
+    if not mode.on:
+        held["vcm"] = settled.phases["vcm"]
+    extra = []
+    for net in held:
+        extra.append(f"Vhold_{net} hold_{net} 0 dc 0")
+        extra.append(f"Lhold_{net} hold_{net} {net} {HOLD_INDUCTANCE}")
+    extra += [f"Iinject_{index} 0 {net} dc 0 ac 0" for index, net in enumerate(nets)]
+
+    m1, m2 = (find(devices, "bagel_switch", local) for local in SWITCHES)
+    m3 = find(devices, "bagel_gm", "xm3")
+    control = ["set filetype=ascii", "set appendwrite"]
+    for k in range(noise_phases.PHASE_COUNT):
+        control += [f"alter vhold_{net} dc = {values[k]:.7f}" for net, values in held.items()]
+        control += [
+            "op",
+            f"let current_m1 = {current_vector(m1)}",
+            f"let current_m2 = {current_vector(m2)}",
+            f"let current_m3 = {current_vector(m3)}",
+            f"echo operating_point {k} $&current_m1 $&current_m2 $&current_m3",
+            f"noise v(if_p,if_n) vrf {IF_GRID} 1",
+            "setplot noise1",
+            f"write noise_{k:02d}.raw",
+            "destroy all",
+        ]
+        for index in range(len(nets)):
+            control += [
+                f"alter @iinject_{index}[acmag] = 1",
+                f"ac {IF_GRID}",
+                "let transfer = v(if_p) - v(if_n)",
+                f"wrdata transfer_{k:02d}.txt transfer",
+                f"alter @iinject_{index}[acmag] = 0",
+                "destroy all",
+            ]
+    # R5 criterion: both gates at vcm and the tail at ground
+    level = mode.vcm if mode.on else float(np.mean(settled.phases["vcm"]))
+    control += [f"alter vhold_{net} dc = {level:.7f}" for net in GATES]
+    control += [
+        "alter vhold_tail dc = 0",
+        "op",
+        f"let current_m1 = {current_vector(m1)}",
+        f"let current_m2 = {current_vector(m2)}",
+        f"let current_m3 = {current_vector(m3)}",
+        "echo overlap_point $&current_m1 $&current_m2 $&current_m3",
+    ]
+    return _deck("* BAGEL frozen LO phases", header, devices, extra, control)
+
+
+def overlap_point(log):
+    """(I(M1), I(M2), I(M3)) with both gates at vcm and the tail at ground."""
+    found = [line.split()[1:] for line in log.splitlines() if line.startswith("overlap_point ")]
+    if len(found) != 1 or len(found[0]) != 3:
+        raise noise_phases.NoiseBenchError(f"{len(found)} overlap points in the log, where one is expected")
+    try:
+        return tuple(float(value) for value in found[0])
+    except ValueError:
+        raise noise_phases.NoiseBenchError("an overlap point current is not a number") from None
+
+
+def operating_points(log):
+    """[phase] -> (I(M1), I(M2), I(M3)) from the echo lines of the phase deck."""
+    found = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"operating_point (\d+) (\S+) (\S+) (\S+)", line.strip())
+        if not match:
+            continue
+        k = int(match.group(1))
+        if k in found:
+            raise noise_phases.NoiseBenchError(f"phase {k} has two operating points")
+        try:
+            found[k] = tuple(float(match.group(i)) for i in (2, 3, 4))
+        except ValueError:
+            raise noise_phases.NoiseBenchError(f"phase {k}: an operating point current is not a number") from None
+    missing = [k for k in range(noise_phases.PHASE_COUNT) if k not in found]
+    if missing:
+        raise noise_phases.NoiseBenchError(f"no operating point for phases {missing}")
+    return np.array([found[k] for k in range(noise_phases.PHASE_COUNT)])
+
+
+# transconductor alone
+
+def rf_deck(header, cells, devices, settled, ibias):
+    """bagel_gm with its tail held at the transient's mean; the tail current is sensed as 1 V/A."""
+    m3 = find(devices, "bagel_gm", "xm3")
+    path = m3.path[:-1]
+    gm = noise_circuit.flatten(cells, "bagel_gm",
+                               {port: "0" if port == "vss" else port for port in cells["bagel_gm"].ports},
+                               path, "bagel_gm")
+    extra = [
+        "Vdd vdd 0 {vdd}",
+        f"Ibias vdd ibias {ibias:.6e}",
+        "Vrf rf_source 0 dc 0 ac 1",
+        "Rrf rf_source rf 50",
+        f"Vtail tail 0 dc {settled.tail_average:.7f}",
+        "Hsense sense 0 Vtail 1",
+    ]
+    control = [
+        "set filetype=ascii",
+        f"noise v(sense) vrf {IF_GRID} 1",
+        "setplot noise1",
+        "write rf_if.raw",
+        "destroy all",
+        f"noise v(sense) vrf {RF_GRID} 1",
+        "setplot noise1",
+        "write rf_lo.raw",
+    ]
+    return _deck("* BAGEL transconductor noise at the tail", header, gm, extra, control)
+
+
+# estimator inputs
+
+def phase_groups(folder, k, by_instance):
+    frequencies, sources = noise_phases.noise_sources(*noise_phases.read_raw(folder / f"noise_{k:02d}.raw"))
+    unknown = sorted(set(sources) - set(by_instance))
+    if unknown:
+        raise noise_phases.NoiseBenchError(f"noise_{k:02d}.raw: sources of unknown devices {unknown}")
+    return frequencies, noise_phases.device_groups(sources)
+
+
+def write_inputs(folder, devices, nets, voltages):
+    """Phase files and rf.csv; groups that are zero in every run are left out.
+
+    voltages gives each held net's value at each phase, for the current of a resistor's 1/f source.
+    """
+    by_instance = {device.name: device for device in devices}
+    runs = [phase_groups(folder, k, by_instance) for k in range(noise_phases.PHASE_COUNT)]
+    frequencies, groups = runs[0][0], [own for _, own in runs]
+    for k, (own_frequencies, own) in enumerate(runs):
+        if not np.allclose(own_frequencies, frequencies, rtol=noise_phases.GRID_TOLERANCE, atol=0):
+            raise noise_phases.NoiseBenchError(f"noise_{k:02d}.raw is on another grid than noise_00.raw")
+        if {i: sorted(g) for i, g in own.items()} != {i: sorted(g) for i, g in groups[0].items()}:
+            raise noise_phases.NoiseBenchError(f"noise_{k:02d}.raw has other sources than noise_00.raw")
+    transfers = [noise_phases.read_transfers(folder / f"transfer_{k:02d}.txt", len(nets), frequencies)
+                 for k in range(noise_phases.PHASE_COUNT)]
+    column = {net: index for index, net in enumerate(nets)}
+
+    def impedance(k, net):
+        return transfers[k][column[net]] if net in column else np.zeros(len(frequencies), dtype=complex)
+
+    rf_if_frequencies, rf_if = noise_phases.noise_sources(*noise_phases.read_raw(folder / "rf_if.raw"))
+    rf_lo_frequencies, rf_lo = noise_phases.noise_sources(*noise_phases.read_raw(folder / "rf_lo.raw"))
+    if not np.allclose(rf_if_frequencies, frequencies, rtol=noise_phases.GRID_TOLERANCE, atol=0):
+        raise noise_phases.NoiseBenchError("rf_if.raw is not on the phase runs' IF grid")
+    lo = simulation.LO_FREQUENCY
+    if not np.allclose(rf_lo_frequencies, [lo, 3 * lo], rtol=noise_phases.GRID_TOLERANCE, atol=0):
+        raise noise_phases.NoiseBenchError("rf_lo.raw is not at f_LO and 3 f_LO")
+    rf_if, rf_lo = noise_phases.device_groups(rf_if), noise_phases.device_groups(rf_lo)
+
+    sources = []
+    for instance in groups[0]:
+        device = by_instance[instance]
+        for group in sorted(groups[0][instance]):
+            kind = noise_phases.source_kind(device, group)
+            densities = np.array([groups[k][instance][group] for k in range(noise_phases.PHASE_COUNT)])
+            tail_densities = None
+            if kind == "rf":
+                if any(group not in run.get(instance, {}) for run in (rf_if, rf_lo)):
+                    raise noise_phases.NoiseBenchError(f"{device.label} {group} is missing from the transconductor run")
+                tail_densities = np.concatenate([rf_if[instance][group], rf_lo[instance][group]])
+            if not densities.any() and (tail_densities is None or not tail_densities.any()):
+                continue
+            sources.append((device, group, kind, densities, tail_densities))
+
+    rf_devices = {device.name for device, _, kind, _, _ in sources if kind == "rf"}
+    absent = [device.label for device in devices
+              if noise_phases.source_kind(device, "thermal") == "rf" and device.letter in "xr"
+              and device.name not in rf_devices]
+    if absent:
+        raise noise_phases.NoiseBenchError(f"RF-side devices without noise: {absent}")
+
+    phases = range(noise_phases.PHASE_COUNT)
+    own = []
+    for device, group, kind, densities, _ in sources:
+        a, b = noise_phases.terminals(device)
+        transfer = np.array([impedance(k, a) - impedance(k, b) for k in phases])
+        drops = noise_phases.resistor_drops(device, group, voltages)
+        if drops is not None:
+            densities = noise_phases.average_current_density(densities, transfer, drops)
+        own.append((noise_phases.source_name(device, group), kind, densities, transfer))
+    for k in phases:
+        rows = [("tail", "commutation", f, 0.0, h) for f, h in zip(frequencies, impedance(k, "tail"))]
+        for name, kind, densities, transfer in own:
+            rows += [(name, kind, f, s, h) for f, s, h in zip(frequencies, densities[k], transfer[k])]
+        noise_phases.write_phase_file(folder, k, rows)
+
+    rf_rows = []
+    grid = list(frequencies) + [lo, 3 * lo]
+    for device, group, kind, _, tail_densities in sources:
+        if kind != "rf":
+            continue
+        flag = device.label == noise_phases.SOURCE_RESISTOR and group == "thermal"
+        name = noise_phases.source_name(device, group)
+        rf_rows += [(name, f, s, flag) for f, s in zip(grid, tail_densities)]
+    noise_phases.write_rf_file(folder, rf_rows)
+    return len(sources)
+
+
+# one mode
+
+@dataclass(frozen=True)
+class Result:
+    estimate: object
+    settled: Settled
+    currents: np.ndarray
+    current_ratio: float
+    sources: int
+    overlap_share: float
+
+
+def clear(folder):
+    for pattern in ("phase_*.csv", "rf.csv", "noise_*.raw", "transfer_*.txt", "rf_*.raw"):
+        for path in folder.glob(pattern):
+            path.unlink()
+
+
+def frozen_estimate(header, cells, devices, settled, mode, ibias, folder):
+    """The 64 frozen phases and the transconductor run on a settled transient, then the estimator."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    clear(folder)
+    nets = injection_nets(devices)
+    log = simulation.run(phase_deck(header, devices, settled, mode, nets), folder, "frozen")
+    currents = operating_points(log)
+    ratio = noise_phases.current_ratio(currents[:, 2], settled.m3_average)
+    overlap = noise_phases.overlap_share(*overlap_point(log)[:2], settled.m3_average)
+
+    simulation.run(rf_deck(header, cells, devices, settled, ibias), folder, "transconductor")
+    count = write_inputs(folder, devices, nets, settled.phases)
+    phases, rf = lptv.read_folder(folder)
+    return Result(lptv.estimate(phases, rf), settled, currents, ratio, count, overlap)
+
+
+def contributor_lines(estimate, title, smallest=1e-4):
+    """Comment lines of the contributors at the spot frequency, down to a share of `smallest`."""
+    rows = estimate.contributors()
+    shown = [row for row in rows if row[3] >= smallest]
+    lines = [f"# LPTV estimate from {estimate.phase_count} frozen phases, {title} at 100 kHz",
+             f"# {'source':<24} {'kind':<10} {'V^2/Hz':>10} {'share %':>8}"]
+    lines += [f"# {source:<24} {kind:<10} {density:10.3e} {100 * share:8.2f}"
+              for source, kind, density, share in shown]
+    rest = rows[len(shown):]
+    if rest:
+        lines.append(f"# {len(rest)} more sources below {100 * smallest:g}% each, "
+                     f"{100 * sum(row[3] for row in rest):.3f}% together")
+    return lines
+
+
+def decibels(ratio):
+    if not (math.isfinite(ratio) and ratio > 0):
+        raise noise_phases.NoiseBenchError(f"cannot take {ratio} in dB")
+    return 20 * math.log10(ratio)
+
+
+def run_bench(main, name):
+    """Run a noise bench; a failed simulation or a bad input exits non-zero with its reason."""
+    try:
+        main()
+    except (noise_phases.NoiseBenchError, noise_circuit.NetlistError, lptv.LptvInputError,
+            simulation.SimulationError, measure.MeasureError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

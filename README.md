@@ -1,0 +1,114 @@
+# BAGEL
+
+BAGEL is a single-balanced active downconversion mixer for a 2.4 GHz direct-conversion receiver, on IHP SG13G2 with sg13_lv devices at 1.2 V. Its switching pair runs in OFF overlap mode: the LO common mode is set by a replica so that at each LO crossing both switches are off, which closes the direct path for the switches' flicker noise to the zero-IF output. At every power-up a 6-bit current-steering DAC, a StrongARM comparator and a SAR controller null the differential IF offset, and the SAR then stops the comparator clock.
+
+This is the first cut: every block is transistors on the kit, and the SAR logic runs in the whole-circuit simulation. Nothing is drawn yet.
+
+## Block diagram
+
+```
+                      vdd
+                       |
+          bagel_load: rppd R_L x2, cmim C_IF across
+                       |
+   if_p o--------------+--------------o if_n ----> baseband (2 pF each)
+        |         |         |         |
+        |   bagel_trimdac <-- d[5:0], done <-- bagel_sar (Icarus) <-- clk, rst_n
+        |                                          ^
+        +--> bagel_comp: RC, StrongARM, SR latch --+ cmp   (comp_clk = clk AND comp_en)
+        |
+   bagel_switch: M1 (g_p), M2 (g_n)
+                  \_ tail _/
+                      |
+   lo_p, lo_n --> bagel_locm: cmim coupling, rhigh bias, CM replica (vcm)
+                      |
+   rf ----------> bagel_gm: M3, bias mirrored from ibias, nbias reference
+```
+
+| block | file | contents |
+|---|---|---|
+| bagel_gm | spice/bagel_gm.spice | M3 (300 um / 0.13 um), its diode reference fed by ibias, rhigh gate bias, cmim RF coupling, PMOS mirror to the nbias reference |
+| bagel_switch | spice/bagel_switch.spice | M1 and M2 (40 um / 0.13 um each) |
+| bagel_load | spice/bagel_load.spice | two rppd loads of about 750 ohm, cmim across the IF |
+| bagel_locm | spice/bagel_locm.spice | LO coupling caps, rhigh bias resistors, CM replica at a quarter of a switch's W/L fed with 5 uA |
+| bagel_trimdac | spice/bagel_trimdac.spice | six binary-weighted long-channel unit sinks, steering pairs, search-shift unit |
+| bagel_comp | spice/bagel_comp.spice | 7 kohm / 1 pF input RC, StrongARM latch, NAND SR latch |
+| bagel_core | spice/bagel_core.spice | gm, switch, load and DAC, with estimated wire loads |
+| bagel | spice/bagel.spice | core, LO CM network and comparator |
+| bagel_sar | rtl/bagel_sar.sv | SAR controller: reset synchroniser, two cycles a bit, gated comparator clock, done |
+
+## Ports of bagel
+
+| port | direction | function |
+|---|---|---|
+| rf | in | RF input, from 50 ohm |
+| lo_p, lo_n | in | differential LO, 2.44 GHz |
+| if_p, if_n | out | differential IF |
+| ibias | in | 20 uA bias current |
+| comp_clk | in | comparator clock, gated by the SAR |
+| cmp | out | comparator decision, high when if_p is above if_n |
+| d0 to d5 | in | trim code; a higher code lowers if_p - if_n |
+| done | in | high once the code is final; steers the search-shift unit off the IF |
+| vdd, vss | supply | 1.2 V analog supply and ground |
+
+## Results
+
+Schematic figures at tt, from `signoff sim signoff/bagel.toml BENCH --corner tt`; the other corners are in the table that `signoff run` prints in CI.
+
+| row | limit | figure | corner | run | source |
+|---|---|---|---|---|---|
+| main_function_tt (system.cg_db) | at least 8 dB | 12.20 dB | tt | system, worst seed 4 | schematic |
+| trimmed_offset | at most 10 mV | 1.40 mV | tt | system, worst seed 4 | schematic |
+| calibration_time | at most 2 us | 1.45 us | tt | system, worst seed 4 | schematic |
+| conversion_gain | at least 8 dB | 12.19 dB | tt | gain | schematic |
+| if_bandwidth | at least 4 MHz | 9.69 MHz | tt | gain | schematic |
+| supply_current | at most 2.6 mA | 0.923 mA | tt | supply | schematic |
+| pretrim_offset | reported | 0.24 to 5.00 mV | tt, 20 seeds | trim | schematic |
+| trim_range | at least 0 mV | 44.7 mV least | tt, 20 seeds | trim | schematic |
+| nf_dsb | at most 22 dB | 8.16 dB (LPTV estimate) | tt | noise_modes, OFF mode | schematic |
+| noise_advantage | at least 1 dB | -0.25 dB (LPTV estimate), not met | tt | noise_modes | schematic |
+| iip2 (stretch) | at least 30 dBm | 36.98 dBm | tt, worst seed 4 | iip2 | schematic |
+
+Rows not yet met or not yet built stand in signoff/pending with their reason.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool that judges every row of the specification from the benches. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the pending list, signoff/pending, which CI prints.
+
+## Set-up
+
+On a fresh machine with the kit and tools installed:
+
+| command | what it does |
+|---|---|
+| `make system` | the main job: builds the SAR for co-simulation and runs the system bench at tt (power-up, calibration and a downconverted tone on the worst of 20 mismatch seeds) |
+| `make check` | the test command: builds everything from source, runs the project's tests, then `signoff run` on each configuration in signoff/ and prints signoff/pending |
+
+.ci/run installs what the checks need and calls `make check`.
+
+## CPU time
+
+Measured on this machine (8 cores), one bench at one corner with `signoff sim`:
+
+| bench | corner | wall time | CPU time |
+|---|---|---|---|
+| system | tt | 32.7 min | 32.1 min |
+| gain | tt | 4.9 min | 4.9 min |
+| supply | tt | 0.7 min | 0.7 min |
+| trim | tt, 20 seeds | 3.1 min | 20.7 min |
+| noise | ff_hot | 4.4 min | 4.4 min |
+| noise_modes | tt | 10.9 min | 10.8 min |
+| iip2 | tt | about 15 min | 14.7 min |
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| spice/ | the blocks, one subcircuit a file |
+| rtl/ | the SAR controller, its co-simulation wrapper and its bench |
+| benches/ | the benches: plain decks and command benches, with shared stimuli in benches/include/ |
+| lptv/ | the LPTV noise estimator |
+| measure/ | waveform and figure measurements |
+| signoff/ | the sign-off configuration, the project's copy of the locked limits, and the pending list |
+| doc/ | design notes, design review, layout rules |
+| tests/ | the project's own tests |
