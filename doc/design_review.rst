@@ -29,7 +29,7 @@ Review of the plan
      - A .op at a frozen crossing has no tail capacitance, so M3 drops into triode and the frozen average current is about half the real one.
      - high
      - Each phase is biased at the settled transient's tail and IF values through 1 kH DC-feed inductors; ON mode removes the replica and drives vcm through the same rhigh resistors, at equal supply current.
-     - The noise and noise_modes benches print the phase-averaged M3 current over the transient's and fail outside 0.9 to 1.1: 0.974 in OFF mode and 0.975 in ON mode at tt (noise_modes), 0.974 at ff_hot (noise).
+     - The noise and noise_modes benches print the phase-averaged M3 current over the transient's and fail outside 0.9 to 1.1: 0.974 in OFF mode and 0.975 in ON mode at tt (noise_modes); 0.974, 0.970 and 0.974 at tt, ss_cold and ff_hot (noise).
    * - R4
      - The M3 gate resistor's noise passes the frozen .noise in full at 100 kHz, although in the mixer it is commutated away; alone it would read about 58 dB of NF.
      - high
@@ -39,7 +39,7 @@ Review of the plan
      - A small CM replica sits near threshold, so both switches carry 12 to 25% of the M3 current at a crossing.
      - high
      - The replica is sized by current density. A quarter of a switch's W/L at 5 uA read 6.9% at tt and 9.8% at ff_hot in the noise bench, because the switch drains sit at the IF common mode and the replica's at vcm; the replica is now equal to a switch.
-     - The noise bench prints I(M1), I(M2) and I(M3) at the 0 degree phase and overlap_share_pct (both gates at vcm, tail at ground) at every corner: 3.16% at ff_hot with the equal replica (0.79 and 0.79 uA against 662 uA at 0 degrees).
+     - The noise bench prints I(M1), I(M2) and I(M3) at the 0 degree phase and overlap_share_pct (both gates at vcm, tail at ground) at every corner. With the equal replica, first whole run: 2.1% at tt, 1.2% at ss_cold and 3.2% at ff_hot; at 0 degrees I(M1) and I(M2) are 0.12 and 0.13 uA against 615 uA at tt, 0.79 and 0.79 uA against 662 uA at ff_hot.
    * - R6
      - Tones up to 8 MHz never bracket a 10 to 12 MHz pole, and the failed measure voids the gain run.
      - medium
@@ -99,7 +99,7 @@ The changed plan replaced the fixed half-unit sink by a search-shift unit, gave 
      - The bias now passes through the PMOS mirror and nbias (many long-channel gates) before the replica charges the coupling caps, so vcm may still be settling at the first decision.
      - low
      - Measured rather than assumed.
-     - The system bench prints vcm_step_mv, vcm's change from the first decision to 2.2 us.
+     - The system bench prints vcm_step_mv, vcm's change from the first decision to 2.2 us: 0.23 mV at tt, 0.85 mV at ss_cold and 0.08 mV at ff_hot in the first whole run, so vcm has settled by the first decision.
 
 Second review of the plan
 -------------------------

@@ -53,23 +53,23 @@ This is the first cut: every block is transistors on the kit, and the SAR logic 
 
 ## Results
 
-Schematic figures at tt, from `signoff sim signoff/bagel.toml BENCH --corner tt`; the other corners are in the table that `signoff run` prints in CI.
+Figures from the first whole run of `make check` on a clean clone (`signoff run signoff/bagel.toml`), on the schematic at every corner, with the worst of 20 mismatch seeds (seed 4) where the row takes one. Noise figures are LPTV estimates from 64 frozen LO phases.
 
-| row | limit | figure | corner | run | source |
+| row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| main_function_tt (system.cg_db) | at least 8 dB | 12.20 dB | tt | system, worst seed 4 | schematic |
-| trimmed_offset | at most 10 mV | 1.40 mV | tt | system, worst seed 4 | schematic |
-| calibration_time | at most 2 us | 1.45 us | tt | system, worst seed 4 | schematic |
-| conversion_gain | at least 8 dB | 12.19 dB | tt | gain | schematic |
-| if_bandwidth | at least 4 MHz | 9.69 MHz | tt | gain | schematic |
-| supply_current | at most 2.6 mA | 0.923 mA | tt | supply | schematic |
-| pretrim_offset | reported | 0.24 to 5.00 mV | tt, 20 seeds | trim | schematic |
-| trim_range | at least 0 mV | 44.7 mV least | tt, 20 seeds | trim | schematic |
-| nf_dsb | at most 22 dB | 8.16 dB (LPTV estimate) | tt | noise_modes, OFF mode | schematic |
-| noise_advantage | at least 1 dB | -0.25 dB (LPTV estimate), not met | tt | noise_modes | schematic |
-| iip2 (stretch) | at least 30 dBm | 36.98 dBm | tt, worst seed 4 | iip2 | schematic |
+| main_function_tt, main_function (system.cg_db) | at least 8 dB | 11.57 dB | 13.46 dB | 10.05 dB | system |
+| trimmed_offset | at most 10 mV | 3.48 mV | 1.65 mV | 3.17 mV | system |
+| calibration_time | at most 2 us | 1.45 us | 1.45 us | 1.45 us | system |
+| conversion_gain | at least 8 dB | 11.57 dB | 13.50 dB | 10.05 dB | gain |
+| if_bandwidth | at least 4 MHz | 9.65 MHz | 8.24 MHz | 11.79 MHz | gain |
+| supply_current | at most 2.6 mA | 0.875 mA | | | supply |
+| nf_dsb | at most 22 dB | 8.16 dB | 7.23 dB | 8.81 dB | noise |
+| noise_advantage | at least 1 dB | -0.25 dB, not met | | | noise_modes |
+| pretrim_offset | reported | 0.09 to 5.51 mV over the 60 samples of the three corners | | | trim |
+| trim_range | at least 0 mV | 35.1 mV least, at ss_cold | | | trim |
+| iip2 (stretch) | at least 30 dBm | 36.98 dBm | | | iip2 |
 
-Rows not yet met or not yet built stand in signoff/pending with their reason.
+The model, the SAR's own benches and flow, and every drawn block are not built yet. Those rows and noise_advantage stand in signoff/pending with their reason, so the run ends SIGNOFF OPEN.
 
 ## Sign-off
 
@@ -88,17 +88,17 @@ On a fresh machine with the kit and tools installed:
 
 ## CPU time
 
-Measured on this machine (8 cores), one bench at one corner with `signoff sim`:
+From the first whole run of `make check` on 8 cores (44.8 minutes of wall time, 203 CPU-minutes). Each run is one single-threaded ngspice job, so its wall time is its CPU time.
 
-| bench | corner | wall time | CPU time |
-|---|---|---|---|
-| system | tt | 32.7 min | 32.1 min |
-| gain | tt | 4.9 min | 4.9 min |
-| supply | tt | 0.7 min | 0.7 min |
-| trim | tt, 20 seeds | 3.1 min | 20.7 min |
-| noise | ff_hot | 4.4 min | 4.4 min |
-| noise_modes | tt | 10.9 min | 10.8 min |
-| iip2 | tt | about 15 min | 14.7 min |
+| bench | runs | CPU-minutes |
+|---|---|---|
+| system | 3 corners, each 20 offset runs then 3.3 us with the SAR | 93.6 (30 to 32 a corner) |
+| trim | 60 samples | 59.3 (about 1 a sample) |
+| gain | 3 corners | 15.0 |
+| iip2 | tt, seed search and two tone pairs | 14.7 |
+| noise | 3 corners | 12.2 |
+| noise_modes | tt | 12.0 |
+| supply | tt | 0.6 |
 
 ## Layout of the project
 

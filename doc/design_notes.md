@@ -16,7 +16,7 @@ The plan's fixed half-unit sink on if_n would be the one device in the DAC not m
 
 ## Replica too small for the drain voltage of the switches
 
-The first LO CM replica was a quarter of a switch (10 um / 0.13 um at 5 uA), sized so that a switch at vcm with the tail at ground would carry four times 5 uA, 2% of M3's current. The noise bench, with both gates held at vcm and the tail at ground, read 6.9% at tt, 4.2% at ss_cold and 9.8% at ff_hot, over the 5% limit of the review's R5. The ratio assumed equal drain voltages: the switch drains sit at the IF common mode (0.9 to 1.0 V) against the replica's 0.38 V, and the 0.13 um devices carry about 2.5 times more at the higher drain voltage; M3 also averages 0.75 mA rather than 1 mA. The replica is now equal to a switch (40 um / 0.13 um, 8 fingers), which leaves the drain-voltage factor alone, about 1.6% at tt.
+The first LO CM replica was a quarter of a switch (10 um / 0.13 um at 5 uA), sized so that a switch at vcm with the tail at ground would carry four times 5 uA, 2% of M3's current. The noise bench, with both gates held at vcm and the tail at ground, read 6.9% at tt, 4.2% at ss_cold and 9.8% at ff_hot, over the 5% limit of the review's R5. The ratio assumed equal drain voltages: the switch drains sit at the IF common mode (0.9 to 1.0 V) against the replica's 0.38 V, and the 0.13 um devices carry about 2.5 times more at the higher drain voltage; M3 also averages 0.75 mA rather than 1 mA. The replica is now equal to a switch (40 um / 0.13 um, 8 fingers), which leaves the drain-voltage factor alone, about 1.6% at tt. The first whole run reads 2.1% at tt, 1.2% at ss_cold and 3.2% at ff_hot. The larger replica lowers vcm, which cost 0.6 dB of conversion gain at tt (system bench 12.20 dB before, 11.57 dB after, worst seed 4).
 
 ## M3 averages 0.75 mA, not 1 mA
 
