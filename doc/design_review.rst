@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and its changes were reviewed again. This page keeps the findings that held, each with its failing case, severity, fix, and the test or run that covers it, or why it has not been run yet. Figures come from the schematic unless a row says otherwise; the runs are named as ``signoff sim signoff/bagel.toml BENCH --corner CORNER`` (folder ``build/signoff/bagel.sim.BENCH``).
+The plan was reviewed before any circuit was designed, and its changes were reviewed again. This page keeps the findings that held, each with its failing case, severity, fix, and the test or run that covers it, or why it has not been run yet. Every figure here comes from the schematic; nothing is drawn or extracted yet. "The first whole run" is the first ``make check`` on a clean clone (``signoff run signoff/bagel.toml``, with the replica equal to a switch). A single-bench run is named as ``signoff sim BENCH --corner CORNER``, with the replica it had at the time.
 
 Review of the plan
 ------------------
@@ -19,7 +19,7 @@ Review of the plan
      - The IF carries a few mV of differential LO ripple, and 2.44 GHz is 244 times the 10 MHz clock, so every decision samples the same LO phase and the ripple becomes a fixed comparator offset.
      - high
      - An RC on each comparator input (rppd of 7 kohm, cmim of 1 pF); input pair of 24 um2 a side.
-     - The trim bench prints ripple_mv at the comparator's filtered inputs: 0.030 to 0.042 mV over the 20 seeds at tt. The clock-delay run (calibration clock moved by 0, 102, 205 and 307 ps at tt and ff_hot) is not written yet and is on the pending list.
+     - The trim bench prints ripple_mv at the comparator's filtered inputs: 0.030 to 0.042 mV over the 20 seeds at tt (``signoff sim trim --corner tt``, quarter-size replica). The clock-delay run (calibration clock moved by 0, 102, 205 and 307 ps at tt and ff_hot) is not written yet and is on the pending list.
    * - R2
      - A plain binary search keeps the largest code whose residual is still positive, so the residual lies between 0 and one LSB.
      - medium
@@ -29,7 +29,7 @@ Review of the plan
      - A .op at a frozen crossing has no tail capacitance, so M3 drops into triode and the frozen average current is about half the real one.
      - high
      - Each phase is biased at the settled transient's tail and IF values through 1 kH DC-feed inductors; ON mode removes the replica and drives vcm through the same rhigh resistors, at equal supply current.
-     - The noise and noise_modes benches print the phase-averaged M3 current over the transient's and fail outside 0.9 to 1.1: 0.974 in OFF mode and 0.975 in ON mode at tt (noise_modes); 0.974, 0.970 and 0.974 at tt, ss_cold and ff_hot (noise).
+     - The noise and noise_modes benches print the phase-averaged M3 current over the transient's and fail outside 0.9 to 1.1: 0.974 in OFF mode and 0.975 in ON mode at tt (noise_modes), and 0.974, 0.970 and 0.974 at tt, ss_cold and ff_hot (noise), in the first whole run.
    * - R4
      - The M3 gate resistor's noise passes the frozen .noise in full at 100 kHz, although in the mixer it is commutated away; alone it would read about 58 dB of NF.
      - high
@@ -38,13 +38,13 @@ Review of the plan
    * - R5
      - A small CM replica sits near threshold, so both switches carry 12 to 25% of the M3 current at a crossing.
      - high
-     - The replica is sized by current density. A quarter of a switch's W/L at 5 uA read 6.9% at tt and 9.8% at ff_hot in the noise bench, because the switch drains sit at the IF common mode and the replica's at vcm; the replica is now equal to a switch.
+     - The replica is sized by current density. A quarter of a switch's W/L at 5 uA read 6.9% at tt and 9.8% at ff_hot (``signoff sim noise`` at each corner), because the switch drains sit at the IF common mode and the replica's at vcm; the replica is now equal to a switch.
      - The noise bench prints I(M1), I(M2) and I(M3) at the 0 degree phase and overlap_share_pct (both gates at vcm, tail at ground) at every corner. With the equal replica, first whole run: 2.1% at tt, 1.2% at ss_cold and 3.2% at ff_hot; at 0 degrees I(M1) and I(M2) are 0.12 and 0.13 uA against 615 uA at tt, 0.79 and 0.79 uA against 662 uA at ff_hot.
    * - R6
      - Tones up to 8 MHz never bracket a 10 to 12 MHz pole, and the failed measure voids the gain run.
      - medium
      - Tones at 0.5 to 32 MHz, interpolation in dB on log f, and a failed run when nothing brackets -3 dB.
-     - tests/test_measure.py: a 10 MHz one-pole response reads within 2%, and one with no crossing fails. The gain bench at tt reads 9.69 MHz.
+     - tests/test_measure.py: a 10 MHz one-pole response reads within 2%, and one with no crossing fails. The gain bench reads 9.65, 8.24 and 11.79 MHz at tt, ss_cold and ff_hot in the first whole run.
    * - R7
      - The CPU budget left out most benches and would break the two-hour limit on two cores.
      - high
@@ -71,10 +71,10 @@ The changed plan replaced the fixed half-unit sink by a search-shift unit, gave 
      - Fix
      - Test or run
    * - C1
-     - With R_L at 750 ohm and M3 at the budget's 1.0 mA, the IF at ss_cold with the DAC at an end code would sit near 0.61 V, below the 0.70 V floor. The circuit holds the IF common mode at 0.76 V at ss_cold because M3 runs at about 0.78 mA (0.92 mA of supply current at tt, less about 0.14 mA for the DAC, the bias mirror and the LO CM feed); the budget's current figure was stale.
+     - With R_L at 750 ohm and M3 at the budget's 1.0 mA, the IF at ss_cold with the DAC at an end code would sit near 0.61 V, below the 0.70 V floor. The circuit held the IF common mode at 0.76 V at ss_cold (``signoff sim gain --corner ss_cold`` on the first cut, with a stub DAC) because M3 runs at about 0.78 mA (0.92 mA of supply current at tt in ``signoff sim supply --corner tt`` with the quarter-size replica, less about 0.14 mA for the DAC, the bias mirror and the LO CM feed); the budget's current figure was stale.
      - medium
      - The budget states M3's real current with the new R_L; the headroom is measured rather than assumed.
-     - The trim bench's if_low_v at ss_cold over 20 seeds: the lowest single IF node over codes 0, 31, 32 and 63 is 0.670 V at worst (0.670 to 0.812 V), so with the DAC at an end code one node sits 30 mV under the 0.70 V that the comparator is required to handle. The comparator's decision there on its own is not yet measured (pending); the system run at ss_cold trims with codes near the centre.
+     - The trim bench's if_low_v at ss_cold over 20 seeds (``signoff sim trim --corner ss_cold``, equal replica): the lowest single IF node over codes 0, 31, 32 and 63 is 0.670 V at worst (0.670 to 0.812 V), so with the DAC at an end code one node sits 30 mV under the 0.70 V that the comparator is required to handle. The comparator's decision there on its own is not yet measured (pending); the system run at ss_cold trims with codes near the centre.
    * - C2
      - The plan does not fix the conventions that decide the search shift's side: which node a set bit steers to, the comparator's polarity and the SAR's keep rule. With the opposite conventions the shift would double the residual to 1.5 LSB while every row still passed.
      - medium
@@ -88,7 +88,7 @@ The changed plan replaced the fixed half-unit sink by a search-shift unit, gave 
    * - C4
      - The offset budget still quotes the old LSB and leaves the comparator's input RC out of the settling term.
      - low
-     - The LSB is about 2.2 mV at the DAC's centre at tt (1.1 to 3.1 mV over the 20 seeds, the MSB step); the RC adds about 7 ns to the 100 ns of settling.
+     - The LSB is about 2.2 mV at the DAC's centre at tt (1.1 to 3.1 mV over the 20 seeds, the MSB step; ``signoff sim trim --corner tt``, quarter-size replica); the RC adds about 7 ns to the 100 ns of settling.
      - The system bench's trimmed offset at every corner.
    * - C5
      - When the core is drawn, the estimated loads on nets outside it (LO gates, IF to the comparator, nbias) would vanish, or the core's own estimates would be counted twice with its extraction.
@@ -135,15 +135,15 @@ Found while building
      - The IIP2 tones at f_LO + 2 and 3 MHz put the third-order product 2 f1 - f2 on the same 1 MHz bin as IM2; at -30 dBm a tone it stood about 29 dB above IM2, so a single run would read IIP2 near 12 dBm instead of 37 dBm.
      - high
      - The iip2 bench runs the tone pair twice, the second with both tones inverted, and takes IM2 from the half sum, where odd-order products cancel.
-     - The iip2 bench fails unless IM2 stands 20 dB above the floor read in the half sum at 2 and 3 MHz; tests/test_iip2.py checks the separation on generated waveforms. At tt: 36.98 dBm.
+     - The iip2 bench fails unless IM2 stands 20 dB above the floor read in the half sum at 2 and 3 MHz; tests/test_iip2.py checks the separation on generated waveforms. At tt: 36.98 dBm in the first whole run.
    * - B2
-     - A frozen phase puts the LO swing across each LO CM resistor as a DC current, so the estimate counted their 1/f noise (26% of the OFF density at 100 kHz) although they carry no DC current.
+     - A frozen phase puts the LO swing across each LO CM resistor as a DC current, so the estimate counted their 1/f noise (26% of the OFF density at 100 kHz in ``signoff sim noise_modes --corner tt`` with the quarter-size replica) although they carry no DC current.
      - medium
      - Each held resistor's 1/f density is taken at its cycle-average current.
      - tests/test_noise_bench.py: a steady current keeps its density, a current that swings about its mean is taken at the mean, and one with no average makes no noise.
    * - B3
-     - M3 averages 0.75 mA at tt with the LO running, not 1 mA, and in OFF mode the tail sits at 0.14 to 0.32 V, so M3 is near triode and the switches' gate noise reaches the IF through it. OFF overlap is then not quieter than ON overlap.
+     - M3 averages 0.75 mA at tt with the LO running, not 1 mA, and in OFF mode the tail sits at 0.14 to 0.32 V (``signoff sim noise --corner tt``, quarter-size replica), so M3 is near triode and the switches' gate noise reaches the IF through it. OFF overlap is then not quieter than ON overlap.
      - high
      - Not fixed yet: the levers are in the design notes.
-     - noise_modes prints advantage_db: -0.25 dB at tt against at least 1 dB; the row is on the pending list with that figure.
+     - noise_modes prints advantage_db: -0.25 dB at tt against at least 1 dB in the first whole run; the row is on the pending list with that figure.
 

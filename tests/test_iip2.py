@@ -24,7 +24,7 @@ def test_available_power_of_a_50_ohm_source():
     assert iip2.available_dbm(iip2.emf(-17.3)) == pytest.approx(-17.3, abs=1e-9)
 
 
-# intercept from the committed records
+# intercept from generated records
 
 def expected():
     a = cases.AMPLITUDE
@@ -33,14 +33,14 @@ def expected():
     return fundamental, im2, abs(cases.THIRD) * 0.75 * a**3
 
 
-def test_committed_records_match_their_generator():
-    for name, sign in (("plus", 1), ("minus", -1)):
-        assert (CASES / f"{name}_wave.txt").read_text() == cases.record(sign)
+@pytest.fixture(scope="module")
+def records(tmp_path_factory):
+    return cases.write(tmp_path_factory.mktemp("iip2"))
 
 
-def test_records_known_answer():
-    plus, offset = iip2.read_record(CASES / "plus_wave.txt")
-    minus, _ = iip2.read_record(CASES / "minus_wave.txt")
+def test_records_known_answer(records):
+    plus, offset = iip2.read_record(records / "plus_wave.txt")
+    minus, _ = iip2.read_record(records / "minus_wave.txt")
     result = iip2.intercept(plus, minus, -30.0)
 
     fundamental, im2, im3 = expected()
@@ -53,18 +53,18 @@ def test_records_known_answer():
     assert result["iip2_dbm"] == pytest.approx(35.823, abs=0.01)
 
 
-def test_records_in_either_order():
-    plus, _ = iip2.read_record(CASES / "plus_wave.txt")
-    minus, _ = iip2.read_record(CASES / "minus_wave.txt")
+def test_records_in_either_order(records):
+    plus, _ = iip2.read_record(records / "plus_wave.txt")
+    minus, _ = iip2.read_record(records / "minus_wave.txt")
     forward = iip2.intercept(plus, minus, -30.0)
     backward = iip2.intercept(minus, plus, -30.0)
     assert backward["iip2_dbm"] == pytest.approx(forward["iip2_dbm"], abs=1e-9)
     assert backward["im3"] == pytest.approx(forward["im3"], rel=1e-9)
 
 
-def test_one_run_alone_is_not_the_answer():
+def test_one_run_alone_is_not_the_answer(records):
     # IM3 lands on IM2 at 1 MHz, so a record against itself must not pass for the pair
-    plus, _ = iip2.read_record(CASES / "plus_wave.txt")
+    plus, _ = iip2.read_record(records / "plus_wave.txt")
     with pytest.raises(MeasureError):
         iip2.intercept(plus, plus, -30.0)
 
@@ -74,8 +74,8 @@ def test_missing_record_fails(tmp_path):
         iip2.read_record(tmp_path / "plus_wave.txt")
 
 
-def test_garbled_record_fails(tmp_path):
-    lines = (CASES / "plus_wave.txt").read_text().split("\n")
+def test_garbled_record_fails(tmp_path, records):
+    lines = (records / "plus_wave.txt").read_text().split("\n")
     lines[100] = lines[100].replace("e-07", "e-O7", 1)
     path = tmp_path / "plus_wave.txt"
     path.write_text("\n".join(lines))
@@ -83,8 +83,8 @@ def test_garbled_record_fails(tmp_path):
         iip2.read_record(path)
 
 
-def test_short_record_fails(tmp_path):
-    lines = (CASES / "plus_wave.txt").read_text().split("\n")
+def test_short_record_fails(tmp_path, records):
+    lines = (records / "plus_wave.txt").read_text().split("\n")
     path = tmp_path / "plus_wave.txt"
     path.write_text("\n".join(lines[:200]) + "\n")
     with pytest.raises(MeasureError):

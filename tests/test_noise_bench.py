@@ -1,4 +1,5 @@
 """Measurements of the noise benches: frozen phases, ngspice files, estimator inputs, current matching."""
+import importlib.util
 import shutil
 from pathlib import Path
 
@@ -12,6 +13,9 @@ from benches.noise_phases import NoiseBenchError
 from lptv.estimate import coherent_density
 
 CASES = Path(__file__).resolve().parent / "cases" / "noise"
+_spec = importlib.util.spec_from_file_location("noise_cases", CASES / "generate.py")
+noise_cases = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(noise_cases)
 FOUR_KT = 4 * 1.380649e-23 * 300.15
 LO = 2.44e9
 K = noise_phases.PHASE_COUNT
@@ -112,8 +116,13 @@ def test_operating_points_parse_every_phase():
 
 # ngspice noise files
 
-def test_divider_noise_is_4kt_times_250_ohm_a_resistor():
-    frequencies, sources = noise_phases.noise_sources(*noise_phases.read_raw(CASES / "divider.raw"))
+@pytest.fixture(scope="module")
+def divider_raw(tmp_path_factory):
+    return noise_cases.write(tmp_path_factory.mktemp("divider"))
+
+
+def test_divider_noise_is_4kt_times_250_ohm_a_resistor(divider_raw):
+    frequencies, sources = noise_phases.noise_sources(*noise_phases.read_raw(divider_raw))
     assert np.allclose(frequencies, [1e4, 1e5, 1e6])
     assert set(sources) == {"r1", "r2"}
     for name in ("r1", "r2"):
@@ -124,8 +133,8 @@ def test_divider_noise_is_4kt_times_250_ohm_a_resistor():
     assert not groups["r1"]["flicker"].any()
 
 
-def test_noise_sources_that_do_not_add_up_fail(tmp_path):
-    text = (CASES / "divider.raw").read_text().splitlines()
+def test_noise_sources_that_do_not_add_up_fail(tmp_path, divider_raw):
+    text = (divider_raw).read_text().splitlines()
     index = text.index("Values:") + 3                  # onoise_r1 total at 10 kHz stays, r1_1overf changes
     text[index + 1] = "\t1.0e-09"
     garbled = tmp_path / "garbled.raw"
@@ -134,8 +143,8 @@ def test_noise_sources_that_do_not_add_up_fail(tmp_path):
         noise_phases.noise_sources(*noise_phases.read_raw(garbled))
 
 
-def test_truncated_or_missing_raw_fails(tmp_path):
-    lines = (CASES / "divider.raw").read_text().splitlines()
+def test_truncated_or_missing_raw_fails(tmp_path, divider_raw):
+    lines = (divider_raw).read_text().splitlines()
     short = tmp_path / "short.raw"
     short.write_text("\n".join(lines[:-3]) + "\n")
     with pytest.raises(NoiseBenchError):
