@@ -33,3 +33,36 @@ system: all
 clean:
 	$(MAKE) -C rtl clean
 	rm -rf build
+
+# Calibration clock moved against the LO by quarter periods, outside CI. Two runs at a
+# time; doc/clock_delay.md lists every run, failed ones too. CLOCK_DELAY_CORNERS=tt
+# leaves ff_hot out, and the table then says so.
+CLOCK_DELAY_CORNERS ?= tt ff_hot
+CLOCK_DELAYS_PS := 0 102 205 307
+CLOCK_DELAY_DIR := build/clock_delay
+CLOCK_DELAY_RUNS := $(foreach corner,$(CLOCK_DELAY_CORNERS),$(foreach delay,$(CLOCK_DELAYS_PS),$(CLOCK_DELAY_DIR)/$(corner)-$(delay).status))
+
+.PHONY: clock_delay clock_delay_runs
+
+clock_delay: all
+	rm -rf $(CLOCK_DELAY_DIR)
+	$(MAKE) -j 2 clock_delay_runs
+	$(PYTHON) benches/clock_delay.py $(CLOCK_DELAY_DIR) > doc/clock_delay.md
+	cat doc/clock_delay.md
+
+clock_delay_runs: $(CLOCK_DELAY_RUNS)
+
+# the status file holds the exit status of signoff sim, so a failed run still reaches the table
+$(CLOCK_DELAY_DIR)/%.status:
+	@mkdir -p $(CLOCK_DELAY_DIR)
+	signoff sim signoff/bagel.toml system --corner $(firstword $(subst -, ,$*)) \
+	    --at clock_delay_ps=$(lastword $(subst -, ,$*)) --out $(CLOCK_DELAY_DIR)/$* -j 1 \
+	    > $(CLOCK_DELAY_DIR)/$*.log 2>&1; echo $$? > $@
+
+# Each block's shortest bench at the crossing corners, outside CI; doc/crossings.md keeps
+# every verdict, misses too. The clock-delay run belongs to the same set.
+.PHONY: crossings
+crossings: all clock_delay
+	$(PYTHON) crossings/run.py > build/crossings.md
+	mv build/crossings.md doc/crossings.md
+	cat doc/crossings.md

@@ -3,7 +3,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from benches import noise_phases, noise_run, simulation  # noqa: E402
+from benches import noise_phases, noise_run, overlap, simulation  # noqa: E402
 
 
 def main():
@@ -12,12 +12,13 @@ def main():
     folder = run["folder"]
     cells = noise_run.library()
     devices = noise_run.bench_devices(cells, noise_run.OFF, noise_run.IBIAS)
-    for local in noise_phases.RF_SIDE:
-        noise_run.find(devices, "bagel_gm", local)
+    noise_run.find(devices, "bagel_gm", "xm3")
 
     settled = noise_run.transient(header, devices, folder, "settle")
     result = noise_run.frozen_estimate(header, cells, devices, settled, noise_run.OFF, noise_run.IBIAS,
                                        folder / "phases")
+    resistance, level_current = noise_run.tail_impedance(header, cells, devices, noise_run.IBIAS, settled.tail_low,
+                                                         folder / "tail")
 
     print(f"# transient over the last {noise_run.WINDOW_PERIODS} LO periods: "
           f"M3 {settled.m3_average * 1e3:.4f} mA, supply {settled.supply_average * 1e3:.4f} mA, "
@@ -32,17 +33,31 @@ def main():
     print("\n".join(noise_run.contributor_lines(estimate, f"{result.sources} source groups")))
     print("# M3 current averaged over the frozen phases, over the transient average")
     print(f"m3_current_ratio = {result.current_ratio:.4f}")
+
+    share = settled.share(noise_run.OFF)
+    print(f"# transient: the smaller switch's share of M3 at the worst of {len(settled.crossing_shares)} "
+          f"gate crossings (OFF overlap at most {100 * overlap.OFF_SHARE_LIMIT:g}%)")
+    print(f"crossing_share_pct = {100 * share:.4f}")
+    print("# transient: lowest tail voltage while one switch carries more than half of M3")
+    print(f"tail_low_v = {settled.tail_low:.4f}")
+    print(f"# bagel_gm alone, tail held at {settled.tail_low:.4f} V ({level_current * 1e3:.4f} mA): "
+          f"output impedance at {noise_run.IMPEDANCE_FREQUENCY / 1e3:g} kHz")
+    print(f"tail_impedance_kohm = {resistance / 1e3:.4f}")
+    print(f"# frozen phase {noise_run.crossing_phase(settled)} (first gate crossing): "
+          f"tail capacitance from Im(Y) at f_LO")
+    print(f"tail_capacitance_pf = {result.tail_capacitance * 1e12:.4f}")
+    print("# transient: current into the CM replica XMR")
+    print(f"replica_feed_ua = {settled.replica_current * 1e6:.4f}")
     m1, m2, m3 = result.currents[0]
     print("# frozen operating point at the 0 degree LO phase")
     print(f"m1_current_ua = {m1 * 1e6:.4f}")
     print(f"m2_current_ua = {m2 * 1e6:.4f}")
     print(f"m3_current_ua = {m3 * 1e6:.4f}")
-    print("# smaller switch current with both gates at vcm and the tail at ground, over the transient's M3")
-    print(f"overlap_share_pct = {100 * result.overlap_share:.4f}")
-    shares = noise_phases.crossing_shares(settled.phases["g_p"], settled.phases["g_n"],
-                                          *result.currents.T)
-    for k, share in shares.items():
-        print(f"# frozen gate crossing at phase {k}: the smaller switch carries {100 * share:.3g}% of M3")
+    shares = noise_phases.crossing_shares(settled.phases["g_p"], settled.phases["g_n"], *result.currents.T)
+    for k, frozen in shares.items():
+        print(f"# frozen gate crossing at phase {k}: the smaller switch carries {100 * frozen:.3g}% of M3 "
+              "(a frozen phase cannot show the overlap mode)")
+    overlap.check_mode("OFF mode", share, on=False)
 
 
 if __name__ == "__main__":

@@ -12,8 +12,16 @@ GRID_TOLERANCE = 1e-6
 RESISTOR_MODELS = ("rhigh", "rppd", "rsil")
 FLICKER = re.compile(r"flicker|1/f|1overf")
 
-# RF side of the transconductor: M3, its bias diode, gate resistor and coupling cap
-RF_SIDE = ("xm3", "xmb", "xrg", "xcc")
+# Transconductor devices by the path of their noise. The RF side sets the current into the
+# tail and nothing else: M3 and its cascode, M3's reference diode and its cascode with the
+# PMOS that feeds them, the gate resistor and coupling cap, and the cascode gate bias (the
+# xmv diodes and the PMOS that feeds them). The cascode gate has no filter, so their noise
+# reaches the tail at f_LO and 3 f_LO too and is commutated like M3's. The long-channel
+# copy pair, its PMOS mirror and the nbias reference also feed the DAC and the replica, and
+# the large gates on their nodes band-limit them well below the LO, so they are coherent.
+RF_SIDE = ("xm3", "xmc", "xmb", "xmbc", "xmpb", "xmpv", "xrg", "xcc")
+RF_SIDE_PREFIXES = ("xmv",)
+REFERENCE_SIDE = ("xmbl", "xmcopy", "xmcc", "xmpd", "xmps", "xmref")
 SOURCE_RESISTOR = "rrf"
 
 PHASE_HEADER = "source,kind,freq_hz,onoise_v2_per_hz,h_re,h_im"
@@ -82,14 +90,6 @@ def crossing_shares(gate_p, gate_n, current_p, current_n, tail_current):
     if np.any(tail_current[indices] <= 0):
         raise NoiseBenchError("M3 carries no current at a crossing")
     return {k: float(smaller[k] / tail_current[k]) for k in indices}
-
-
-def overlap_share(current_p, current_n, transient_average):
-    """The smaller switch current over the transient's average M3 current."""
-    values = (current_p, current_n, transient_average)
-    if not all(math.isfinite(value) for value in values) or transient_average <= 0:
-        raise NoiseBenchError(f"cannot take a share of {values}")
-    return min(current_p, current_n) / transient_average
 
 
 def current_ratio(frozen, transient_average, limits=CURRENT_RATIO_LIMITS):
@@ -252,12 +252,23 @@ def source_kind(device, group):
     flicker noise. The rest is white unless it is flicker.
     """
     if device.block == "bagel_gm":
-        return "rf" if device.local in RF_SIDE else "coherent"
+        side = transconductor_side(device)
+        return "rf" if side == "rf" else "coherent"
     if device.block == "bagel_locm":
         return "coherent"
     if device.label == SOURCE_RESISTOR:
         return "rf"
     return "coherent" if group == "flicker" else "white"
+
+
+def transconductor_side(device):
+    """'rf' or 'reference' for a bagel_gm device; a device of neither list is an error, never a guess."""
+    if device.local in RF_SIDE or device.local.startswith(RF_SIDE_PREFIXES):
+        return "rf"
+    if device.local in REFERENCE_SIDE:
+        return "reference"
+    raise NoiseBenchError(f"{device.label} in bagel_gm is neither on the RF side nor in the nbias reference; "
+                          "add it to RF_SIDE or REFERENCE_SIDE in benches/noise_phases.py")
 
 
 def resistor_drops(device, group, voltages):
@@ -338,31 +349,6 @@ def write_rf_file(folder, rows):
 
 
 # current matching
-
-def bisect(evaluate, low, high, target, steps, rising=True):
-    """Bisection of `evaluate(x) = target` over a fixed number of steps.
-
-    Every step evaluates the midpoint of the bracket. The result is the evaluated
-    point nearest the target, with its value and the list of all (x, value).
-    """
-    if isinstance(steps, bool) or int(steps) != steps or steps < 1:
-        raise NoiseBenchError(f"steps must be a whole number of one or more, not {steps}")
-    if not low < high:
-        raise NoiseBenchError(f"the bracket {low:g} to {high:g} is empty")
-    tried = []
-    for _ in range(int(steps)):
-        middle = 0.5 * (low + high)
-        value = evaluate(middle)
-        if not math.isfinite(value):
-            raise NoiseBenchError(f"evaluation at {middle:g} gave {value}")
-        tried.append((middle, value))
-        if (value < target) == rising:
-            low = middle
-        else:
-            high = middle
-    best = min(tried, key=lambda point: abs(point[1] - target))
-    return best[0], best[1], tried
-
 
 def matched(value, target, tolerance):
     """Relative mismatch of value against target; beyond the tolerance is an error."""

@@ -10,7 +10,7 @@ import numpy as np
 
 import lptv
 import measure
-from benches import noise_circuit, noise_phases, simulation
+from benches import noise_circuit, noise_phases, overlap, simulation
 
 STOP_PERIODS = 976                      # 400 ns, several times the 50 ns M3 gate bias settling
 WINDOW_PERIODS = 100
@@ -84,6 +84,7 @@ def bench_devices(cells, mode, ibias):
     if mode.on:
         stimulus += ON_STIMULUS.replace("{vcm}", f"{mode.vcm:.6f}")
     bench = noise_circuit.read_subcircuits(f".subckt stimulus\n{stimulus}\n.ends\n")
+    check_transconductor(devices)
     return devices + noise_circuit.flatten(bench, "stimulus", {}, (), "stimulus")
 
 
@@ -98,7 +99,7 @@ def current_vector(device):
     return f"@n.{device.name}.n{device.model.lower()}[ids]"
 
 
-def _deck(title, header, devices, extra, control):
+def flat_deck(title, header, devices, extra, control):
     lines = [title, simulation.netlist(header)]
     lines += [device.line() for device in devices]
     lines += extra
@@ -110,26 +111,50 @@ def _deck(title, header, devices, extra, control):
 
 @dataclass(frozen=True)
 class Settled:
-    """The transient's state at each frozen phase, and its averages over the window."""
+    """The transient's state at each frozen phase, its averages over the window and its crossings."""
 
     phases: dict
     if_average: dict
     m3_average: float
     supply_average: float
     tail_average: float
+    crossing_shares: np.ndarray
+    tail_low: float
+    replica_current: float = None
+    time: np.ndarray = None
+    wave: dict = None
+
+    def share(self, mode):
+        """The crossing least like the mode's claim."""
+        return overlap.worst_share(self.crossing_shares, mode.on)
 
 
-def transient(header, devices, folder, name):
+def replica(devices):
+    """The CM replica, or None where the bench has removed it (ON mode)."""
+    hits = [device for device in devices if device.block == "bagel_locm" and device.local == "xmr"]
+    if len(hits) > 1:
+        raise noise_phases.NoiseBenchError(f"{len(hits)} replicas xmr in bagel_locm")
+    return hits[0] if hits else None
+
+
+def transient(header, devices, folder, name, stop_periods=STOP_PERIODS, keep=()):
+    """The settled receive state; `keep` names more vectors whose whole waveforms are returned."""
+    m1, m2 = (find(devices, "bagel_switch", local) for local in SWITCHES)
     m3 = find(devices, "bagel_gm", "xm3")
+    feed = replica(devices)
+    currents = [current_vector(device) for device in (m1, m2, m3)]
     held = ["v(g_p)", "v(g_n)", "v(tail)", "v(vcm)", "v(if_p)", "v(if_n)"]
-    vectors = held + ["i(vdd)", current_vector(m3)]
-    stop = STOP_PERIODS / simulation.LO_FREQUENCY
+    vectors = held + ["i(vdd)"] + currents
+    if feed is not None:
+        vectors.append(current_vector(feed))
+    vectors += [vector for vector in keep if vector not in vectors]
+    stop = stop_periods / simulation.LO_FREQUENCY
     control = [
         f"save {' '.join(vectors)}",
         f"tran 10p {stop:.6e} 0 10p",
         f"wrdata {name}_wave.txt {' '.join(vectors)}",
     ]
-    deck = _deck("* BAGEL receive state with the LO running", header, devices, [], control)
+    deck = flat_deck("* BAGEL receive state with the LO running", header, devices, [], control)
     simulation.run(deck, folder, name)
 
     time, wave = measure.read_wrdata(pathlib.Path(folder) / f"{name}_wave.txt", vectors)
@@ -137,12 +162,20 @@ def transient(header, devices, folder, name):
     phases = {vector[2:-1]: noise_phases.phase_values(time, wave[vector], simulation.LO_FREQUENCY,
                                                       stop, WINDOW_PERIODS)
               for vector in ("v(g_p)", "v(g_n)", "v(tail)", "v(vcm)")}
+    switch_p, switch_n, gm = (wave[vector] for vector in currents)
     return Settled(
         phases=phases,
         if_average={net: measure.average(time, wave[f"v({net})"], start, stop) for net in ("if_p", "if_n")},
-        m3_average=measure.average(time, wave[current_vector(m3)], start, stop),
+        m3_average=measure.average(time, gm, start, stop),
         supply_average=-measure.average(time, wave["i(vdd)"], start, stop),
         tail_average=measure.average(time, wave["v(tail)"], start, stop),
+        crossing_shares=overlap.crossing_shares(time, wave["v(g_p)"], wave["v(g_n)"], switch_p, switch_n, gm,
+                                                start, stop),
+        tail_low=overlap.lowest_conducting_level(time, wave["v(tail)"], switch_p, switch_n, gm, start, stop),
+        replica_current=(measure.average(time, wave[current_vector(feed)], start, stop)
+                         if feed is not None else None),
+        time=time if keep else None,
+        wave={vector: wave[vector] for vector in keep} if keep else None,
     )
 
 
@@ -161,7 +194,8 @@ def injection_nets(devices):
     return list(found)
 
 
-def phase_deck(header, devices, settled, mode, nets):
+def hold_lines(settled, mode):
+    """Held nets: each through a DC-feed inductor from a bench source, set per phase by alter."""
     held = {net: settled.phases[net] for net in ("g_p", "g_n", "tail")}
     held.update({net: np.full(noise_phases.PHASE_COUNT, value) for net, value in settled.if_average.items()})
     if not mode.on:
@@ -170,13 +204,27 @@ def phase_deck(header, devices, settled, mode, nets):
     for net in held:
         extra.append(f"Vhold_{net} hold_{net} 0 dc 0")
         extra.append(f"Lhold_{net} hold_{net} {net} {HOLD_INDUCTANCE}")
+    return held, extra
+
+
+def hold_phase(held, k):
+    return [f"alter vhold_{net} dc = {values[k]:.7f}" for net, values in held.items()]
+
+
+def crossing_phase(settled):
+    """The frozen phase nearest the first gate crossing."""
+    return noise_phases.crossings(settled.phases["g_p"] - settled.phases["g_n"])[0]
+
+
+def phase_deck(header, devices, settled, mode, nets):
+    held, extra = hold_lines(settled, mode)
     extra += [f"Iinject_{index} 0 {net} dc 0 ac 0" for index, net in enumerate(nets)]
 
     m1, m2 = (find(devices, "bagel_switch", local) for local in SWITCHES)
     m3 = find(devices, "bagel_gm", "xm3")
     control = ["set filetype=ascii", "set appendwrite"]
     for k in range(noise_phases.PHASE_COUNT):
-        control += [f"alter vhold_{net} dc = {values[k]:.7f}" for net, values in held.items()]
+        control += hold_phase(held, k)
         control += [
             "op",
             f"let current_m1 = {current_vector(m1)}",
@@ -197,29 +245,43 @@ def phase_deck(header, devices, settled, mode, nets):
                 f"alter @iinject_{index}[acmag] = 0",
                 "destroy all",
             ]
-    # R5 criterion: both gates at vcm and the tail at ground
-    level = mode.vcm if mode.on else float(np.mean(settled.phases["vcm"]))
-    control += [f"alter vhold_{net} dc = {level:.7f}" for net in GATES]
+
+    # tail impedance at the LO with the operating point of a crossing
+    tail = nets.index("tail")
+    control += hold_phase(held, crossing_phase(settled))
     control += [
-        "alter vhold_tail dc = 0",
         "op",
-        f"let current_m1 = {current_vector(m1)}",
-        f"let current_m2 = {current_vector(m2)}",
-        f"let current_m3 = {current_vector(m3)}",
-        "echo overlap_point $&current_m1 $&current_m2 $&current_m3",
+        f"alter @iinject_{tail}[acmag] = 1",
+        f"ac lin 1 {simulation.LO_FREQUENCY:.6e} {simulation.LO_FREQUENCY:.6e}",
+        "let tail_real = real(v(tail))",
+        "let tail_imaginary = imag(v(tail))",
+        "echo tail_impedance $&tail_real $&tail_imaginary",
+        f"alter @iinject_{tail}[acmag] = 0",
     ]
-    return _deck("* BAGEL frozen LO phases", header, devices, extra, control)
+    return flat_deck("* BAGEL frozen LO phases", header, devices, extra, control)
 
 
-def overlap_point(log):
-    """(I(M1), I(M2), I(M3)) with both gates at vcm and the tail at ground."""
-    found = [line.split()[1:] for line in log.splitlines() if line.startswith("overlap_point ")]
-    if len(found) != 1 or len(found[0]) != 3:
-        raise noise_phases.NoiseBenchError(f"{len(found)} overlap points in the log, where one is expected")
+def echoed(log, key, count):
+    """The numbers of the one log line that starts with key."""
+    found = [line.split()[1:] for line in log.splitlines() if line.startswith(key + " ")]
+    if len(found) != 1 or len(found[0]) != count:
+        raise noise_phases.NoiseBenchError(f"{len(found)} lines '{key}' of {count} numbers in the log, "
+                                           "where one is expected")
     try:
-        return tuple(float(value) for value in found[0])
+        values = [float(value) for value in found[0]]
     except ValueError:
-        raise noise_phases.NoiseBenchError("an overlap point current is not a number") from None
+        raise noise_phases.NoiseBenchError(f"'{key}' in the log is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise noise_phases.NoiseBenchError(f"'{key}' in the log is not finite")
+    return values
+
+
+def capacitance(real, imaginary, frequency):
+    """The capacitance of an impedance's admittance, Im(1/Z) / (2 pi f)."""
+    impedance = complex(real, imaginary)
+    if impedance == 0 or not frequency > 0:
+        raise noise_phases.NoiseBenchError(f"no capacitance from {impedance} ohm at {frequency:g} Hz")
+    return (1 / impedance).imag / (2 * math.pi * frequency)
 
 
 def operating_points(log):
@@ -244,13 +306,16 @@ def operating_points(log):
 
 # transconductor alone
 
+def transconductor(cells, devices):
+    """bagel_gm alone, flattened under the same path as in the bench."""
+    m3 = find(devices, "bagel_gm", "xm3")
+    return noise_circuit.flatten(cells, "bagel_gm",
+                                 {port: "0" if port == "vss" else port for port in cells["bagel_gm"].ports},
+                                 m3.path[:-1], "bagel_gm")
+
+
 def rf_deck(header, cells, devices, settled, ibias):
     """bagel_gm with its tail held at the transient's mean; the tail current is sensed as 1 V/A."""
-    m3 = find(devices, "bagel_gm", "xm3")
-    path = m3.path[:-1]
-    gm = noise_circuit.flatten(cells, "bagel_gm",
-                               {port: "0" if port == "vss" else port for port in cells["bagel_gm"].ports},
-                               path, "bagel_gm")
     extra = [
         "Vdd vdd 0 {vdd}",
         f"Ibias vdd ibias {ibias:.6e}",
@@ -269,10 +334,63 @@ def rf_deck(header, cells, devices, settled, ibias):
         "setplot noise1",
         "write rf_lo.raw",
     ]
-    return _deck("* BAGEL transconductor noise at the tail", header, gm, extra, control)
+    return flat_deck("* BAGEL transconductor noise at the tail", header, transconductor(cells, devices), extra, control)
+
+
+IMPEDANCE_FREQUENCY = 100e3
+
+
+def impedance_deck(header, cells, devices, ibias, level):
+    """bagel_gm with its tail held at one level; the tail admittance at the IF spot frequency."""
+    extra = [
+        "Vdd vdd 0 {vdd}",
+        f"Ibias vdd ibias {ibias:.6e}",
+        "Vrf rf_source 0 dc 0",
+        "Rrf rf_source rf 50",
+        f"Vtail tail 0 dc {level:.7f} ac 1",
+    ]
+    control = [
+        "op",
+        "let tail_current = -i(vtail)",
+        "echo tail_current $&tail_current",
+        f"ac lin 1 {IMPEDANCE_FREQUENCY:.6e} {IMPEDANCE_FREQUENCY:.6e}",
+        "let admittance_real = real(-i(vtail))",
+        "let admittance_imaginary = imag(-i(vtail))",
+        "echo tail_admittance $&admittance_real $&admittance_imaginary",
+    ]
+    return flat_deck("* BAGEL transconductor output impedance at the tail", header, transconductor(cells, devices),
+                 extra, control)
+
+
+def tail_impedance(header, cells, devices, ibias, level, folder):
+    """(|Z| in ohm at 100 kHz, tail current in A) of bagel_gm with the tail held at level."""
+    log = simulation.run(impedance_deck(header, cells, devices, ibias, level), folder, "tail_impedance")
+    current, = echoed(log, "tail_current", 1)
+    admittance = complex(*echoed(log, "tail_admittance", 2))
+    if admittance == 0:
+        raise noise_phases.NoiseBenchError("the tail admittance is zero")
+    return abs(1 / admittance), current
 
 
 # estimator inputs
+
+def is_capacitor(device):
+    return device.letter == "c" or "cap" in device.model.lower()
+
+
+def rf_side(device):
+    """A device whose noise the estimator takes through the tail current."""
+    if device.block == "bagel_gm":
+        return not is_capacitor(device) and noise_phases.transconductor_side(device) == "rf"
+    return device.label == noise_phases.SOURCE_RESISTOR
+
+
+def check_transconductor(devices):
+    """Every device of bagel_gm has a side, capacitors left out."""
+    for device in devices:
+        if device.block == "bagel_gm" and not is_capacitor(device):
+            noise_phases.transconductor_side(device)
+
 
 def phase_groups(folder, k, by_instance):
     frequencies, sources = noise_phases.noise_sources(*noise_phases.read_raw(folder / f"noise_{k:02d}.raw"))
@@ -328,8 +446,8 @@ def write_inputs(folder, devices, nets, voltages):
 
     rf_devices = {device.name for device, _, kind, _, _ in sources if kind == "rf"}
     absent = [device.label for device in devices
-              if noise_phases.source_kind(device, "thermal") == "rf" and device.letter in "xr"
-              and device.name not in rf_devices]
+              if device.letter in "xr" and device.name not in rf_devices and rf_side(device)
+              and not is_capacitor(device)]
     if absent:
         raise noise_phases.NoiseBenchError(f"RF-side devices without noise: {absent}")
 
@@ -369,7 +487,7 @@ class Result:
     currents: np.ndarray
     current_ratio: float
     sources: int
-    overlap_share: float
+    tail_capacitance: float
 
 
 def clear(folder):
@@ -387,12 +505,12 @@ def frozen_estimate(header, cells, devices, settled, mode, ibias, folder):
     log = simulation.run(phase_deck(header, devices, settled, mode, nets), folder, "frozen")
     currents = operating_points(log)
     ratio = noise_phases.current_ratio(currents[:, 2], settled.m3_average)
-    overlap = noise_phases.overlap_share(*overlap_point(log)[:2], settled.m3_average)
+    tail = capacitance(*echoed(log, "tail_impedance", 2), simulation.LO_FREQUENCY)
 
     simulation.run(rf_deck(header, cells, devices, settled, ibias), folder, "transconductor")
     count = write_inputs(folder, devices, nets, settled.phases)
     phases, rf = lptv.read_folder(folder)
-    return Result(lptv.estimate(phases, rf), settled, currents, ratio, count, overlap)
+    return Result(lptv.estimate(phases, rf), settled, currents, ratio, count, tail)
 
 
 def contributor_lines(estimate, title, smallest=1e-4):
@@ -424,3 +542,83 @@ def run_bench(main, name):
             simulation.SimulationError, measure.MeasureError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+# ON reference at equal supply current
+
+ON_TARGET_SHARE = 0.30
+SHARE_TOLERANCE = 0.04
+VCM_STEP = 0.1
+VCM_STEPS = 4
+ON_VCM_ABOVE_SUPPLY = 0.3
+CURRENT_TOLERANCE = 0.01
+CURRENT_STEPS = 4
+
+
+@dataclass(frozen=True)
+class Reference:
+    """The ON reference that the search settled on, with every run that it made."""
+
+    mode: Mode
+    ibias: float
+    devices: list
+    settled: Settled
+    runs: list
+    current_error: float
+
+
+def search_on_reference(header, cells, folder, vdd, off_settled, say=print):
+    """ON overlap at equal supply current: vcm at nominal ibias first, then ibias by secant steps.
+
+    vcm is aimed at a crossing share of 30%, above the 25% that defines ON overlap,
+    so that the ibias steps after it do not push the reference out of the mode. The
+    caller checks the mode once it has printed the reference's figures.
+    """
+    folder = pathlib.Path(folder)
+    runs = []
+
+    def settle(vcm, ibias):
+        mode = Mode("on", vcm)
+        devices = bench_devices(cells, mode, ibias)
+        settled = transient(header, devices, folder, f"settle_{len(runs)}")
+        runs.append((mode, ibias, devices, settled))
+        say(f"# ON search: vcm {vcm:.4f} V, ibias {ibias * 1e6:.4f} uA: crossing share "
+            f"{100 * settled.share(mode):.2f}%, supply {settled.supply_average * 1e3:.4f} mA")
+        return runs[-1]
+
+    def share_at(vcm):
+        mode, _, _, settled = settle(vcm, IBIAS)
+        return settled.share(mode)
+
+    # The ON reference needs vcm up to 0.3 V above vdd: its tail, near 0.12 pF once the cascode
+    # saturates, follows the gates only when they swing high. Only the bench drives this level,
+    # and its gates then peak near 1.9 V, which the IP's own OFF bias never does.
+    highest = vdd + ON_VCM_ABOVE_SUPPLY
+    first = min(max(round(0.5 * vdd, 3), float(np.mean(off_settled.phases["vcm"])) + VCM_STEP), highest - VCM_STEP)
+    tried = overlap.secant_search(share_at, first, first + VCM_STEP, ON_TARGET_SHARE, SHARE_TOLERANCE,
+                                  VCM_STEPS, (0.0, highest))
+    if any(share >= overlap.ON_SHARE_LIMIT for _, share in tried):
+        vcm, _ = overlap.nearest(tried, ON_TARGET_SHARE, lambda share: share >= overlap.ON_SHARE_LIMIT)
+    else:
+        # no vcm reached ON overlap: go on with the nearest, so that its figures are printed before the bench fails
+        vcm, _ = max(tried, key=lambda point: point[1])
+
+    target = off_settled.supply_average
+    nominal = next(run for run in runs if run[0].vcm == vcm and run[1] == IBIAS)
+
+    def supply_at(ibias):
+        if ibias == IBIAS:
+            return nominal[3].supply_average
+        return settle(vcm, ibias)[3].supply_average
+
+    # supply current is nearly proportional to ibias, which mirrors into every branch
+    second = IBIAS * target / nominal[3].supply_average
+    if abs(nominal[3].supply_average / target - 1) <= CURRENT_TOLERANCE / 2:
+        chosen = IBIAS
+    else:
+        currents = overlap.secant_search(supply_at, IBIAS, second, target, CURRENT_TOLERANCE / 2 * target,
+                                         CURRENT_STEPS, (0.5 * IBIAS, 1.5 * IBIAS))
+        chosen, _ = overlap.nearest(currents, target)
+    mode, ibias, devices, settled = next(run for run in runs if run[0].vcm == vcm and run[1] == chosen)
+    error = noise_phases.matched(settled.supply_average, target, CURRENT_TOLERANCE)
+    return Reference(mode, ibias, devices, settled, runs, error)

@@ -1,20 +1,30 @@
 """IF offset of the whole top cell with the LO running, at a sequence of fixed DAC codes."""
 from benches import simulation
 
-SEGMENT = 100e-9
-FIRST_SEGMENT = 150e-9
+# Segment lengths from settling runs at tt and ss_cold (doc/design_notes.md). The IF pole
+# (about 17 ns at tt) sets every segment after the first.
+FIRST_SEGMENT = 140e-9     # power-up: the M3 gate and cascode biases settle
+STEP_SEGMENT = 80e-9       # one code: the centre offset to 0.04 mV
+WIDE_SEGMENT = 95e-9       # across the range: the end codes to 1 mV, always short of their reach
 EDGE = 0.5e-9
-WINDOW_PERIODS = 100
+WINDOW_PERIODS = 20
 
 
 def schedule(codes):
-    """Start and end of each code's segment; the first is longer for LO CM start-up."""
+    """Start and end of each code's segment, as long as the step into it needs."""
     segments = []
     start = 0.0
-    for index, code in enumerate(codes):
-        length = FIRST_SEGMENT if index == 0 else SEGMENT
+    previous = None
+    for code in codes:
+        if previous is None:
+            length = FIRST_SEGMENT
+        elif abs(code - previous) <= 1:
+            length = STEP_SEGMENT
+        else:
+            length = WIDE_SEGMENT
         segments.append((code, start, start + length))
         start += length
+        previous = code
     return segments
 
 
@@ -54,6 +64,9 @@ def deck(header, codes, vdd, probes=()):
         "Vdone done_source 0 {vdd}",
         "Rdone done_source done 50",
         *code_sources(codes, vdd),
+        "* Integrate by trapezoid: at 10 ps it gives the offset of gear at 5 ps, in 0.7 of the",
+        "* time of gear at 10 ps, which reads 0.04 mV off.",
+        ".options method=trap",
         ".control",
         "set num_threads=1",
         f"save {saved}",
@@ -67,6 +80,6 @@ def deck(header, codes, vdd, probes=()):
 
 
 def windows(codes):
-    """The averaging window at the end of each segment: 100 whole LO periods."""
+    """The averaging window at the end of each segment, on whole LO periods."""
     length = simulation.lo_periods(WINDOW_PERIODS)
     return [(code, end - length, end) for code, _, end in schedule(codes)]

@@ -1,10 +1,10 @@
-"""Pre-trim IF offset, DAC reach and step, and LO ripple at the comparator, on the whole top cell."""
+"""Pre-trim IF offset, DAC reach and step, LO ripple, comparator offset and nbias current, on the whole top cell."""
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
-from benches import offset_run, simulation  # noqa: E402
+from benches import comparator_offset, offset_run, simulation  # noqa: E402
 
 # code 31.5 is the DAC's differential centre once done is high
 CODES = (32, 31, 0, 63)
@@ -18,6 +18,16 @@ def offsets(folder, codes):
     levels = {code: measure.average(time, differential, start, stop)
               for code, start, stop in offset_run.windows(codes)}
     return time, wave, levels
+
+
+def centre_common_mode(time, wave, codes):
+    """IF common mode at the DAC centre: the mean over the windows of codes 31 and 32."""
+    common = 0.5 * (wave["v(if_p)"] + wave["v(if_n)"])
+    values = [measure.average(time, common, start, stop)
+              for code, start, stop in offset_run.windows(codes) if code in (31, 32)]
+    if len(values) != 2:
+        raise measure.MeasureError("the offset run has no window for code 31 or 32")
+    return 0.5 * sum(values)
 
 
 def lowest_node(time, wave, codes):
@@ -38,7 +48,7 @@ def main():
     run = simulation.corner()
     header = pathlib.Path(run["header"]).read_text()
     deck = offset_run.deck(header, CODES, run["vdd"], PROBES)
-    simulation.run(deck, run["folder"], "offset")
+    offset_log = simulation.run(deck, run["folder"], "offset")
     time, wave, levels = offsets(run["folder"], CODES)
     offset, step, margin = figures(levels)
 
@@ -53,7 +63,18 @@ def main():
     print(f"dac_lsb_mv = {step * 1e3:.4f}")
     print(f"range_margin_mv = {margin * 1e3:.4f}")
     print(f"ripple_mv = {ripple * 1e3:.4f}")
-    print(f"if_low_v = {lowest_node(time, wave, CODES):.4f}")
+    low = lowest_node(time, wave, CODES)
+    print(f"if_low_v = {low:.4f}", flush=True)
+
+    # comparator, same draw, IF held at both common modes
+    centre = centre_common_mode(time, wave, CODES)
+    results, reference = comparator_offset.run(header, run["vdd"], (centre, low), run["folder"], offset_log)
+    for name, common_mode, (threshold, width) in zip(("centre", "end"), (centre, low), results):
+        print(f"# comparator threshold at the {name} common mode {common_mode:.4f} V: "
+              f"{threshold * 1e3:.4f} mV, bracket {width * 1e6:.1f} uV")
+    print(f"comparator_offset_mv = {abs(results[0][0]) * 1e3:.4f}")
+    print(f"comparator_offset_end_mv = {abs(results[1][0]) * 1e3:.4f}")
+    print(f"nbias_current_ua = {reference * 1e6:.4f}")
 
 
 if __name__ == "__main__":

@@ -142,8 +142,140 @@ Found while building
      - Each held resistor's 1/f density is taken at its cycle-average current.
      - tests/test_noise_bench.py: a steady current keeps its density, a current that swings about its mean is taken at the mean, and one with no average makes no noise.
    * - B3
-     - M3 averages 0.75 mA at tt with the LO running, not 1 mA, and in OFF mode the tail sits at 0.14 to 0.32 V (``signoff sim noise --corner tt``, quarter-size replica), so M3 is near triode and the switches' gate noise reaches the IF through it. OFF overlap is then not quieter than ON overlap.
+     - M3 averaged 0.75 mA at tt with the LO running, and in OFF mode the tail sat at 0.14 to 0.32 V, so M3 was near triode and the switches' gate noise reached the IF through it (first cut).
      - high
-     - Not fixed yet: the levers are in the design notes.
-     - noise_modes prints advantage_db: -0.25 dB at tt against at least 1 dB in the first whole run; the row is on the pending list with that figure.
+     - Taken up as F1 below.
+     - See F1.
 
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - A 1 mV tone in series with one switch gate reached the IF at 0.88 V/V in OFF mode and 0.90 V/V in the ON reference, because M3 alone has about 0.8 kohm of output resistance at the tail.
+     - high
+     - A cascode XMC on M3, M3's reference cascoded too, a tail near 0.12 pF. The fix did not make OFF overlap quieter: with the tail small enough to follow the gates, the switches are off at a crossing only while the tail sits at the transconductor's floor, about 0.15 to 0.2 V, where no cascode is saturated (design notes, "The cascode cannot stay saturated in OFF overlap" and the three attempts).
+     - gate_transfer (row gate_advantage, tt) and noise_modes (row noise_advantage, tt); noise prints tail_impedance_kohm and tail_low_v at every corner. All three are unmet and on the pending list with their figures.
+   * - F2
+     - The frozen phases' coherent transfer from a gate (0.31 V/V) understates the transient one (0.88 V/V) by about 9 dB.
+     - high
+     - Both are printed side by side, and every document that gives the noise advantage gives both.
+     - gate_transfer prints off_transfer_frozen and on_transfer_frozen beside the transient figures; README results.
+   * - F3
+     - The LO CM bias resistors (18 kohm each) took 27% of the OFF density at 100 kHz.
+     - medium
+     - About 3 kohm each (rhigh 1 um / 2 um), chosen for the OFF mode's noise; the coupling corner stays near 50 MHz.
+     - noise and noise_modes contributor lists.
+   * - F4
+     - The nbias reference read +22% at tt, -6% at ss_cold and +56% at ff_hot, because its copy device sat at another drain voltage than the diode it mirrored.
+     - medium
+     - ibias enters a long-channel diode XMBL; an equal copy XMCOPY feeds a PMOS mirror of 2 um / 2 um fingers that supplies nbias, M3's reference and the cascode bias.
+     - trim prints nbias_current_ua for every seed and corner; row nbias_reference (18 to 22 uA, typical draw, every corner); noise prints replica_feed_ua.
+   * - F5
+     - With a worst pre-trim offset of 5.5 mV the trimmed-offset row passes without a working calibration.
+     - medium
+     - system_offset plants about +30 and -30 mV in the bench from a kit resistor and trims each.
+     - Rows trimmed_offset_planted_pos and trimmed_offset_planted_neg (tt).
+   * - F6
+     - Reset cleared the code to 0, so the MSB decision followed an unsettled 32-LSB step.
+     - low
+     - Reset leaves the code at 100000.
+     - tests/test_sar.py (code 100000 from reset to the first decision) and the system bench.
+   * - F7
+     - At ss_cold with the DAC at an end code the lower IF node sat at 0.670 V, under the comparator's budgeted 0.70 V.
+     - medium
+     - R_L of about 570 ohm and the comparator measured there.
+     - trim prints if_low_v and comparator_offset_end_mv (comparator with both inputs at if_low_v, same draw as the top cell); row comparator_offset_end, at most 4 mV over 20 seeds at every corner.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The crossing criterion could not fail, and the ON reference was not in ON overlap.
+     - high
+     - Both modes are judged at the crossing instants of the settled transient (smaller switch over M3's average current, worst crossing of the window); OFF at most 5%, ON at least 25%. The ON reference's vcm is searched up to 0.3 V above vdd, since with the tail near 0.12 pF the tail follows the gates only when they swing high.
+     - noise_modes and gate_transfer print both modes' crossing shares and fail when a mode is not what it claims; noise prints crossing_share_pct and tail_capacitance_pf at every corner; tests/test_overlap.py.
+   * - G2
+     - Few-kilohm bias resistors shrink the possible advantage.
+     - high
+     - The resistors stay at 3 kohm for the OFF mode's noise. The advantage is negative in both methods for other reasons (F1).
+     - noise_modes contributor lists of both modes.
+   * - G3
+     - A cascode costs M3 its current unless M3's reference is cascoded too.
+     - medium
+     - XMBC over XMB, at XMC's current density.
+     - The gain bench at every corner; noise prints tail_low_v.
+   * - G4
+     - The first cut already exceeded the CPU budget.
+     - high
+     - Shorter system record and seed search, shorter trim segments, an ON search by secant steps.
+     - The README's CPU table from the final whole run.
+   * - G5
+     - The reference's 10% could not hold over the seeds with a 0.8 um2 copy pair.
+     - medium
+     - Copy pair of 16 um2 a device.
+     - trim prints nbias_current_ua for every sample; row nbias_reference on the typical draw.
+
+Review of the cascoded core
+---------------------------
+
+One reviewer with no part in the change got the specification and the changed plan for the cascoded core, and worked its cases by hand with a pencil model (EKV devices of its own, not the kit's models). Each finding below is set against the kit's simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The OFF claim fails at a 0.12 pF tail: M3 discharges the tail about as fast as the gates fall, so the pencil share at a crossing is 16 to 18% at every corner, and vcm barely moves it.
+     - high
+     - Not held as stated: the kit's transient reads a crossing share of 1.1 to 1.6% at the three corners. It holds in its cause: what the tail carries at a crossing decides the overlap (V2).
+     - noise prints crossing_share_pct at every corner and fails above 5%.
+   * - V2
+     - The 0.12 pF budget holds only with the cascode saturated; in OFF mode XMC is in triode and the tail also carries XMC's channel and M3's drain, about 0.5 pF in the pencil model. vcas, a 70 kohm diode node, sits across XMC's channel capacitance from a tail that swings at 2 f_LO.
+     - high
+     - Held: the tail reads 0.33 pF at the OFF crossing in the kit's small-signal run, against about 0.12 pF with the cascode saturated. The budget now names both. vcas gets a 0.6 pF cmim to ground.
+     - noise prints tail_capacitance_pf at the first frozen crossing; the gain bench at ff_hot covers the gain margin.
+   * - V3
+     - The ON reference cannot be reached by searching vcm up to 1.0 V: the share levels off at 24%.
+     - high
+     - Held up to vdd: at vcm = vdd the share is 27% at 20 uA and 23% once ibias is trimmed for equal current. The search now goes 0.3 V above vdd, only in the bench, and reaches 25% at vcm 1.25 V and ibias 17.5 uA.
+     - noise_modes and gate_transfer print on_vcm_v, on_ibias_ua and on_crossing_share_pct.
+   * - V4
+     - XMV at 0.25 um / 4 um puts vcas well above 0.8 V, and XMPV near the edge of saturation at ss_cold.
+     - medium
+     - Held in part: vcas is 0.90 V at tt and ss_cold and 0.92 V at ff_hot (operating point of bagel_gm with the tail at 0.3 V), and XMPV carries 4.6 uA at ss_cold for its 5 uA. The high vcas is chosen: in OFF mode it makes XMC a low series resistance, which gave the most gain. The plan's text is corrected.
+     - The gain bench at every corner.
+   * - V5
+     - The replica at 8 um over a 20 um switch gives 1.2%, not 2%, at equal Vgs.
+     - low
+     - Held: the comment now says 1.2%.
+     - noise prints crossing_share_pct.
+   * - V6
+     - The expected gain (11.2 dB at tt) is 4 to 5 dB under (2/pi) gm3 R_L.
+     - low
+     - Held as a gap to explain: the RF current reaching the tail is 10.5 mS per volt at the rf pin against 18 mS of gm3 (a small-signal run of bagel_gm with the tail held), through the 4 pF coupling divider and M3's low output resistance at 0.15 to 0.35 V, and the OFF-mode crossings lose more.
+     - The gain bench at every corner; the model's gain rows come later.
+
+Checked and found sound by the reviewer: the bias chain's headroom at ss_cold, start-up and the stability of the cascoded diode loop (no self-biased block), the LO drive and coupling corner, the IF bandwidth, the IF common mode at ss_cold and at an end code, the supply current, and the bias resistors' noise.

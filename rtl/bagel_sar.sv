@@ -2,7 +2,8 @@
 
 // Start-up offset trim: a 6-bit successive-approximation search that drives the
 // trim DAC code d from the comparator's decisions, MSB first, two clock cycles a
-// bit. On a rising edge the trial bit is set, so the IF has one whole cycle to
+// bit. Reset leaves d at mid-scale (100000), so the MSB trial makes no step. Each
+// trial bit is set on a rising edge, so the IF has at least one whole cycle to
 // settle; comp_en then gates exactly one high half of clk into the comparator,
 // and the latched decision keeps or clears the bit on the following rising edge.
 // After the LSB the code is held, done is asserted and the comparator clock stops.
@@ -34,7 +35,7 @@ module bagel_sar (
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            d      <= 6'd0;
+            d      <= 6'b100000;
             trial  <= 6'd0;
             decide <= 1'b0;
             done   <= 1'b0;

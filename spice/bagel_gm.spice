@@ -13,8 +13,10 @@ XMREF  nbias nbias vss vss sg13_lv_nmos w=20u l=2u ng=20       ; 1 uA a 1u/2u fi
 * cascode gate bias
 * The narrow long diode sets vcas high, so in OFF overlap, where the tail dips to about
 * 0.15 V at each crossing, the cascode is a low series resistance rather than a second
-* device that M3 has to share its drain voltage with.
-XMV    vcas vcas vss vss sg13_lv_nmos w=0.25u l=4u ng=1        ; vcas near 0.8 V
+* device that M3 has to share its drain voltage with. It saturates once the tail is above
+* about 0.55 V, as in the ON reference.
+XMV    vcas vcas vss vss sg13_lv_nmos w=0.25u l=4u ng=1        ; vcas near 0.9 V
+XCV    vcas vss cap_cmim w=20u l=20u                           ; 0.6 pF, holds vcas against the tail's 2 f_LO ripple through XMC
 * M3's reference, cascoded like M3 so both see the same drain voltage
 XMBC   mref vcas xb vss sg13_lv_nmos w=1.4u l=0.25u ng=1       ; XMC's density at 17.5 uA
 XMB    xb mref vss vss sg13_lv_nmos w=5u l=0.13u ng=1          ; one finger of M3, so M3 runs at 60 x 17.5 uA

@@ -10,6 +10,6 @@ XMF  feed nbias vss vss sg13_lv_nmos w=5u l=2u ng=5              ; a quarter of 
 XMPD feed feed vdd vdd sg13_lv_pmos w=4u l=1u ng=1               ; diode of the feed mirror
 XMPS vcm feed vdd vdd sg13_lv_pmos w=4u l=1u ng=1                ; 5 uA into the replica
 * replica
-XMR  vcm vcm floor vss sg13_lv_nmos w=8u l=0.13u ng=1            ; a switch at 2% of M3 at a crossing
+XMR  vcm vcm floor vss sg13_lv_nmos w=8u l=0.13u ng=1            ; 2.5 times narrower than a switch, 1.2% of M3 at equal Vgs
 XRF  floor vss vss rhigh w=1u l=22u                              ; about 33 kohm, the tail level at a crossing
 .ends bagel_locm

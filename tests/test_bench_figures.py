@@ -107,6 +107,6 @@ def test_system_done_high_from_the_start_fails():
 
 def test_system_short_record_fails():
     time, wave = waveform()
-    keep = time < 2.5e-6
+    keep = time < system.WINDOW[1] - 50e-9
     with pytest.raises(MeasureError):
         system.figures(time[keep], {name: values[keep] for name, values in wave.items()}, DVDD)

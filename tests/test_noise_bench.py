@@ -224,6 +224,28 @@ def test_source_kinds():
     assert noise_phases.terminals(gate_resistor) == ("vcm", "g_p")
 
 
+def test_cascode_devices_are_on_the_rf_side():
+    for local in ("xmc", "xmbc", "xmpb", "xmpv", "xmv", "xmvd", "xmv1"):
+        cascode = device(f"xcore_gm_{local}", "bagel_gm", ("a", "b", "c", "0"), "sg13_lv_nmos")
+        assert noise_phases.source_kind(cascode, "thermal") == "rf"
+        assert noise_phases.source_kind(cascode, "flicker") == "rf"
+    for local in ("xmbl", "xmcopy", "xmcc", "xmpd", "xmps", "xmref"):
+        mirror = device(f"xcore_gm_{local}", "bagel_gm", ("a", "b", "c", "0"), "sg13_lv_nmos")
+        assert noise_phases.source_kind(mirror, "flicker") == "coherent"
+        assert noise_phases.transconductor_side(mirror) == "reference"
+
+
+def test_an_unknown_transconductor_device_fails():
+    stranger = device("xcore_gm_xmx", "bagel_gm", ("tail", "b", "0", "0"), "sg13_lv_nmos")
+    with pytest.raises(NoiseBenchError):
+        noise_phases.source_kind(stranger, "thermal")
+    with pytest.raises(NoiseBenchError):
+        noise_run.check_transconductor([stranger])
+    # a capacitor makes no noise, so it needs no side; the same device elsewhere is no concern
+    noise_run.check_transconductor([device("xcore_gm_xcv", "bagel_gm", ("v", "0"), "cap_cmim"),
+                                    device("xcore_sw_xmx", "bagel_switch", ("a", "b", "c", "0"), "sg13_lv_nmos")])
+
+
 # flattening
 
 LIBRARY = """
@@ -326,31 +348,15 @@ def test_phase_file_with_a_comma_in_a_name_does_not_read(tmp_path):
 
 # current matching
 
-def test_bisection_finds_a_rising_and_a_falling_target():
-    ibias, value, tried = noise_phases.bisect(lambda x: 50 * x + 1e-4, 14e-6, 26e-6, 1.1e-3, 8)
-    assert len(tried) == 8
-    assert ibias == pytest.approx(20e-6, abs=12e-6 / 2**8)
-    assert value == pytest.approx(1.1e-3, rel=2e-3)
-    ibias, value, _ = noise_phases.bisect(lambda x: 2e-3 - 50 * x, 14e-6, 26e-6, 0.9e-3, 8, rising=False)
-    assert ibias == pytest.approx(22e-6, abs=12e-6 / 2**8)
-
-
-def test_a_target_outside_the_bracket_is_not_matched():
-    _, value, _ = noise_phases.bisect(lambda x: 50 * x, 14e-6, 26e-6, 2e-3, 6)
-    with pytest.raises(NoiseBenchError):
-        noise_phases.matched(value, 2e-3, 0.005)
+def test_matched_current_within_and_beyond_the_tolerance():
     assert noise_phases.matched(1.002e-3, 1e-3, 0.005) == pytest.approx(0.002)
+    assert noise_phases.matched(0.998e-3, 1e-3, 0.005) == pytest.approx(-0.002)
     with pytest.raises(NoiseBenchError):
         noise_phases.matched(0.998e-3, 1.01e-3, 0.005)
-
-
-def test_bisection_needs_a_bracket_and_steps():
     with pytest.raises(NoiseBenchError):
-        noise_phases.bisect(lambda x: x, 2.0, 1.0, 1.5, 4)
+        noise_phases.matched(1.02e-3, 1.01e-3, 0.005)
     with pytest.raises(NoiseBenchError):
-        noise_phases.bisect(lambda x: x, 1.0, 2.0, 1.5, 0)
-    with pytest.raises(NoiseBenchError):
-        noise_phases.bisect(lambda x: float("nan"), 1.0, 2.0, 1.5, 3)
+        noise_phases.matched(float("nan"), 1e-3, 0.005)
 
 
 # estimator inputs from simulator files
@@ -438,17 +444,26 @@ def write_noise_raw(path, grid, devices):
     path.write_text(raw_text(names, [[f, *np.sqrt(columns)] for f in grid]))
 
 
-def test_overlap_point_and_share():
-    log = "Note: op\noverlap_point 2.0E-05 3.0E-05 1.0E-12\n"
-    assert noise_run.overlap_point(log) == pytest.approx((2e-5, 3e-5, 1e-12))
-    assert noise_phases.overlap_share(2e-5, 3e-5, 1e-3) == pytest.approx(0.02)
-    assert noise_phases.overlap_share(3e-5, 2e-5, 1e-3) == pytest.approx(0.02)
+def test_echoed_numbers_and_capacitance():
+    log = "Note: op\ntail_impedance 1.0E+02 -5.0E+02\n"
+    real, imaginary = noise_run.echoed(log, "tail_impedance", 2)
+    assert (real, imaginary) == pytest.approx((100.0, -500.0))
+    # 0.12 pF at 2.44 GHz beside 10 kohm: the real part does not move the capacitance
+    admittance = 1 / 10e3 + 2j * np.pi * LO * 0.12e-12
+    impedance = 1 / admittance
+    assert noise_run.capacitance(impedance.real, impedance.imag, LO) == pytest.approx(0.12e-12, rel=1e-9)
+    # an inductive tail reads negative, never as a capacitance
+    assert noise_run.capacitance(0.0, 100.0, LO) < 0
     with pytest.raises(NoiseBenchError):
-        noise_run.overlap_point(log + log)
+        noise_run.echoed(log + log, "tail_impedance", 2)
     with pytest.raises(NoiseBenchError):
-        noise_run.overlap_point("overlap_point 2.0E-05 nan? 1.0E-12\n")
+        noise_run.echoed("tail_impedance 1.0E+02\n", "tail_impedance", 2)
     with pytest.raises(NoiseBenchError):
-        noise_phases.overlap_share(2e-5, 3e-5, 0.0)
+        noise_run.echoed("tail_impedance 1.0E+02 x\n", "tail_impedance", 2)
+    with pytest.raises(NoiseBenchError):
+        noise_run.echoed("tail_impedance nan 1\n", "tail_impedance", 2)
+    with pytest.raises(NoiseBenchError):
+        noise_run.capacitance(0.0, 0.0, LO)
 
 
 # a resistor's 1/f source at its average current

@@ -39,7 +39,9 @@ def smoke(tmp_path, offset_mv, kit=KIT):
     if result.returncode != 0 or re.search(r"^\s*Error", log, re.M):
         raise RuntimeError(f"ngspice failed:\n{log[-2000:]}")
     found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.M))
-    names = ("done_us", "comp_clk_pulses", "comp_clk_after_done", "code")
+    names = ("done_us", "comp_clk_pulses", "comp_clk_after_done", "code", "first_decision_ns",
+             "before_d5_min", "before_d4_max", "before_d3_max", "before_d2_max", "before_d1_max",
+             "before_d0_max")
     missing = [name for name in names if name not in found]
     if missing:
         raise RuntimeError(f"measures missing: {missing}")
@@ -54,6 +56,16 @@ def test_search_ends_at_known_code(tmp_path, offset_mv, code):
     assert 1.0 < result["done_us"] < 2.0
     assert result["comp_clk_pulses"] == pytest.approx(6, abs=0.2)
     assert result["comp_clk_after_done"] < 0.1
+
+
+@pytest.mark.parametrize("offset_mv", [10, -10])
+def test_reset_code_is_midscale_until_first_decision(tmp_path, offset_mv):
+    # d5 high and d4 to d0 low on the analog side from reset to the MSB decision
+    result = smoke(tmp_path, offset_mv)
+    assert result["first_decision_ns"] == pytest.approx(550, abs=2)
+    assert result["before_d5_min"] > 0.9 * 1.2
+    for bit in range(5):
+        assert result[f"before_d{bit}_max"] < 0.1 * 1.2
 
 
 def test_wrong_kit_fails(tmp_path):

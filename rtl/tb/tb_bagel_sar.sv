@@ -9,6 +9,7 @@ module tb_bagel_sar;
     localparam real CAL_LIMIT_NS  = 2000.0;
     localparam int  DONE_EDGE     = 15;     // rising edges from reset release to done
     localparam int  DECISIONS     = 6;
+    localparam logic [5:0] RESET_CODE = 6'b100000;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -83,9 +84,13 @@ module tb_bagel_sar;
         comp_clk_rise = $realtime;
         if (comp_clk_rise != last_rise)
             fail("comparator clock did not start on a rising edge of clk");
-        if (comp_clk_rise - last_d_change != PERIOD_NS)
-            fail($sformatf("IF settling %0.3f ns before the decision, expected one cycle",
-                           comp_clk_rise - last_d_change));
+        // The MSB trial holds the reset code, so its IF has settled since reset.
+        if (evaluations == 1 ? comp_clk_rise - last_d_change < PERIOD_NS
+                             : comp_clk_rise - last_d_change != PERIOD_NS)
+            fail($sformatf("IF settling %0.3f ns before decision %0d, expected one cycle",
+                           comp_clk_rise - last_d_change, evaluations));
+        if (evaluations == 1 && d !== RESET_CODE)
+            fail($sformatf("first decision on code %b, expected the reset code", d));
         if (done !== 1'b0)
             fail("comparator clocked after done");
     end
@@ -93,6 +98,12 @@ module tb_bagel_sar;
     always @(negedge comp_clk) begin
         if (rst_n === 1'b1 && $realtime - comp_clk_rise != PERIOD_NS / 2)
             fail($sformatf("comparator clock high for %0.3f ns", $realtime - comp_clk_rise));
+    end
+
+    // Reset code held from reset until the first decision
+    always @(d) begin
+        if (checking && (rst_n !== 1'b1 || evaluations == 0) && d !== RESET_CODE)
+            fail($sformatf("code %b before the first decision, expected %b", d, RESET_CODE));
     end
 
     always @(clk or d or comp_en or done) begin
@@ -123,8 +134,8 @@ module tb_bagel_sar;
         rst_n = 1'b0;
         offset_mv = offset;
         #1;
-        if (d !== 6'd0 || comp_en !== 1'b0 || done !== 1'b0)
-            fail("outputs not cleared by reset");
+        if (d !== RESET_CODE || comp_en !== 1'b0 || done !== 1'b0)
+            fail("outputs not set to the reset state");
         #(PERIOD_NS * 3);
 
         // Release at a chosen phase of the clock
@@ -179,15 +190,16 @@ module tb_bagel_sar;
         offset_mv = offset;
         #(PERIOD_NS * 3 + 20.0);
         rst_n = 1'b1;
+        evaluations = 0;
         repeat (6) @(posedge clk);
         #(PERIOD_NS / 4);
         if (comp_en !== 1'b1 || clk !== 1'b1)
             fail("interrupted case: comparator clock not running at the reset point");
         rst_n = 1'b0;
         #0.001;
-        if (d !== 6'd0 || comp_en !== 1'b0 || done !== 1'b0)
-            fail("reset did not clear the outputs at once");
-        $display("case %0d: reset asserted during a decision, outputs cleared at once", cases);
+        if (d !== RESET_CODE || comp_en !== 1'b0 || done !== 1'b0)
+            fail("reset did not return the outputs to the reset state at once");
+        $display("case %0d: reset asserted during a decision, outputs back to the reset state at once", cases);
         calibrate(offset, expected, 20.0);
     endtask
 

@@ -43,6 +43,15 @@ acmp [cmp_d] [cmp] cmp_bridge
 .meas tran comp_clk_pulses param='comp_clk_area / (50n * dvdd)'
 .meas tran comp_clk_late integ v(comp_clk) from=1.8u to=2.4u
 .meas tran comp_clk_after_done param='comp_clk_late / (50n * dvdd)'
+* reset code from reset until just before the first decision (clk edge at 550 ns)
+.meas tran t_first_decision when v(comp_clk)={dvdd/2} rise=1
+.meas tran first_decision_ns param='t_first_decision * 1e9'
+.meas tran before_d5_min min v(d5) from=20n to=545n
+.meas tran before_d4_max max v(d4) from=20n to=545n
+.meas tran before_d3_max max v(d3) from=20n to=545n
+.meas tran before_d2_max max v(d2) from=20n to=545n
+.meas tran before_d1_max max v(d1) from=20n to=545n
+.meas tran before_d0_max max v(d0) from=20n to=545n
 .meas tran v_d0 find v(d0) at=2.4u
 .meas tran v_d1 find v(d1) at=2.4u
 .meas tran v_d2 find v(d2) at=2.4u

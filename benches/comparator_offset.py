@@ -1,0 +1,230 @@
+"""Comparator offset inside the top cell, and the nbias reference current, from one ngspice session."""
+import re
+from dataclasses import dataclass
+
+from benches import simulation
+
+# trial range and resolution
+BRACKET = 50e-3
+STEPS = 11
+# hold the IF through small resistances; the node values are read back
+HOLD_OHMS = 1
+CLOCK_RISE = 1e-9
+CLOCK_EDGE = 0.1e-9
+EVALUATE = 20e-9
+LATCH_READ = CLOCK_RISE + EVALUATE - 0.2e-9
+HELD_READ = CLOCK_RISE + EVALUATE + 2e-9
+TIME_STEP = 200e-12
+# cmp must be at full swing, and the latch must have moved the right way by half the supply
+FULL_SWING = 0.1
+LATCH_SPLIT = 0.5
+REFERENCE_DEVICE = "@n.xdut.xcore.xgm.xmref.nsg13_lv_nmos[ids]"
+MIRROR_DEVICE = "@n.xdut.xcore.xgm.xmps.nsg13_lv_pmos[ids]"
+MIRROR_TOLERANCE = 0.01
+# bias nodes that carry the draw of the blocks before the comparator; the logs print 6 digits
+DRAW_NODES = ("xdut.nbias", "xdut.vcm")
+DRAW_TOLERANCE = 2e-6
+
+
+class ComparatorError(RuntimeError):
+    """A trial that did not decide, a bracket that does not hold the threshold, or a garbled log."""
+
+
+@dataclass(frozen=True)
+class Trial:
+    case: int
+    applied: float
+    if_p: float
+    if_n: float
+    latch_p: float
+    latch_n: float
+    held: float
+
+    @property
+    def differential(self):
+        return self.if_p - self.if_n
+
+
+def _trial(case):
+    """One decision from a fresh operating point: the input RC starts settled and the latch precharged."""
+    return [
+        "let vp = cm + trial / 2",
+        "let vn = cm - trial / 2",
+        "alter vhold_p dc = vp",
+        "alter vhold_n dc = vn",
+        f"tran {TIME_STEP:.4e} {HELD_READ + 1e-9:.4e}",
+        f"meas tran input_p find v(if_p) at={LATCH_READ:.4e}",
+        f"meas tran input_n find v(if_n) at={LATCH_READ:.4e}",
+        f"meas tran latch_p find v(xdut.xcomp.op) at={LATCH_READ:.4e}",
+        f"meas tran latch_n find v(xdut.xcomp.on) at={LATCH_READ:.4e}",
+        f"meas tran held find v(cmp) at={HELD_READ:.4e}",
+        f"echo trial {case} $&trial $&input_p $&input_n $&latch_p $&latch_n $&held",
+        'set decision = "$&held"',
+        "destroy all",
+        "setplot const",
+    ]
+
+
+def deck(header, vdd, common_modes):
+    """Top cell first, so that the comparator has the same draw as in the offset run."""
+    threshold = vdd / 2
+    control = [
+        "set num_threads=1",
+        "op",
+        f"let reference = {REFERENCE_DEVICE}",
+        f"let mirror = {MIRROR_DEVICE}",
+        "echo reference_current $&reference $&mirror",
+        "destroy all",
+        "setplot const",
+    ]
+    for case, common_mode in enumerate(common_modes):
+        control += [f"let cm = {common_mode:.6f}", f"let low = {-BRACKET:.6e}", f"let high = {BRACKET:.6e}"]
+        # bracket ends first, then bisection
+        control += ["let trial = high", *_trial(case)]
+        control += ["let trial = low", *_trial(case)]
+        control += [
+            "let step = 0",
+            f"while step < {STEPS}",
+            "let trial = (low + high) / 2",
+            *_trial(case),
+            f"if $decision > {threshold:.4f}",
+            "let high = trial",
+            "else",
+            "let low = trial",
+            "end",
+            "let step = step + 1",
+            "end",
+        ]
+    body = [
+        "* BAGEL comparator offset inside the top cell",
+        simulation.netlist(header),
+        "Xdut rf lo_p lo_n if_p if_n ibias comp_clk cmp d0 d1 d2 d3 d4 d5 done vdd 0 bagel",
+        "Vdd vdd 0 {vdd}",
+        "Ibias vdd ibias 20u",
+        "* LO idle: the IF is held, so only the bias network matters",
+        "Rlo_p lo_p 0 50",
+        "Rlo_n lo_n 0 50",
+        "Rrf rf 0 50",
+        f"Vhold_p hold_p 0 dc {common_modes[0]:.6f}",
+        f"Rhold_p hold_p if_p {HOLD_OHMS}",
+        f"Vhold_n hold_n 0 dc {common_modes[0]:.6f}",
+        f"Rhold_n hold_n if_n {HOLD_OHMS}",
+        f"Vclk clock_source 0 pulse(0 {{vdd}} {CLOCK_RISE:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
+        f"{EVALUATE - CLOCK_EDGE:.4e} 1)",
+        "Rclk clock_source comp_clk 50",
+        "* code 32 with done high, as in receive",
+        "Vcode code_high 0 {vdd}",
+        "Rd5 code_high d5 50",
+        "Rdone code_high done 50",
+        *[f"Rd{bit} d{bit} 0 50" for bit in range(5)],
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(body) + "\n"
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+TRIAL_LINE = re.compile(rf"^trial (\d+)((?: {NUMBER}){{6}})\s*$", re.MULTILINE)
+REFERENCE_LINE = re.compile(rf"^reference_current ({NUMBER}) ({NUMBER})\s*$", re.MULTILINE)
+
+
+def parse_trials(log):
+    trials = []
+    for match in TRIAL_LINE.finditer(log):
+        values = [float(value) for value in match.group(2).split()]
+        trials.append(Trial(int(match.group(1)), *values))
+    if len(trials) != log.count("\ntrial ") + log.startswith("trial "):
+        raise ComparatorError("a trial line is garbled")
+    return trials
+
+
+def decision(trial, vdd):
+    """True when cmp is high: the SR latch holds high after the StrongARM pulled op below on."""
+    low, high = FULL_SWING * vdd, (1 - FULL_SWING) * vdd
+    split = trial.latch_n - trial.latch_p
+    if trial.held > high and split > LATCH_SPLIT * vdd:
+        return True
+    if trial.held < low and split < -LATCH_SPLIT * vdd:
+        return False
+    raise ComparatorError(
+        f"trial at {trial.applied * 1e3:.4f} mV did not decide: op {trial.latch_p:.3f} V, "
+        f"on {trial.latch_n:.3f} V, cmp {trial.held:.3f} V")
+
+
+def threshold(trials, vdd):
+    """Differential at which cmp flips, from the trials of one common mode.
+
+    Every trial must decide, the bracket ends must decide high at the top and low at
+    the bottom, and the decisions must be monotonic in the differential at the nodes.
+    The threshold is the midpoint of the closest high and low decisions.
+    """
+    if len(trials) < 3:
+        raise ComparatorError(f"{len(trials)} trials, where the two bracket ends and a bisection are expected")
+    decided = [(trial.differential, decision(trial, vdd)) for trial in trials]
+    if not decided[0][1] or decided[1][1]:
+        raise ComparatorError(
+            f"the bracket of {trials[1].applied * 1e3:.1f} to {trials[0].applied * 1e3:.1f} mV "
+            "does not hold the threshold (cmp is not high at the top and low at the bottom)")
+    highs = [value for value, high in decided if high]
+    lows = [value for value, high in decided if not high]
+    if min(highs) <= max(lows):
+        raise ComparatorError("decisions are not monotonic in the input differential")
+    return 0.5 * (min(highs) + max(lows)), min(highs) - max(lows)
+
+
+def reference_current(log):
+    """XMREF's drain current, checked against the PMOS mirror that feeds it."""
+    matches = REFERENCE_LINE.findall(log)
+    if len(matches) != 1:
+        raise ComparatorError(f"{len(matches)} reference current lines, where one is expected")
+    reference, mirror = (float(value) for value in matches[0])
+    if not reference > 0:
+        raise ComparatorError(f"the nbias reference carries {reference:g} A")
+    if abs(abs(mirror) - reference) > MIRROR_TOLERANCE * reference:
+        raise ComparatorError(
+            f"the reference diode carries {reference:g} A but its PMOS feed {abs(mirror):g} A")
+    return reference
+
+
+def initial_voltage(log, node):
+    """A node's voltage in the first initial transient solution that a log prints."""
+    match = re.search(rf"^{re.escape(node)}\s+({NUMBER})\s*$", log, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ComparatorError(f"the log prints no initial voltage of {node}")
+    return float(match.group(1))
+
+
+def same_draw(offset_log, comparator_log):
+    """Fail unless both decks start from the same bias, as the same mismatch draw does.
+
+    The two decks differ only in bench devices after the top cell, and neither bias
+    node depends on the IF, the LO or the clock at the start of a transient.
+    """
+    for node in DRAW_NODES:
+        offset, comparator = initial_voltage(offset_log, node), initial_voltage(comparator_log, node)
+        if abs(offset - comparator) > DRAW_TOLERANCE:
+            raise ComparatorError(
+                f"{node} starts at {offset:.6f} V in the offset run but {comparator:.6f} V in the "
+                "comparator deck, so the two do not have the same mismatch draw")
+
+
+def measure(log, vdd, cases):
+    """(signed offset, bracket width) for each common mode, and the reference current."""
+    trials = parse_trials(log)
+    results = []
+    for case in range(cases):
+        own = [trial for trial in trials if trial.case == case]
+        if len(own) != STEPS + 2:
+            raise ComparatorError(f"common mode {case}: {len(own)} trials, where {STEPS + 2} are expected")
+        results.append(threshold(own, vdd))
+    if any(trial.case >= cases for trial in trials):
+        raise ComparatorError("a trial names a common mode that was not asked for")
+    return results, reference_current(log)
+
+
+def run(header, vdd, common_modes, folder, offset_log):
+    log = simulation.run(deck(header, vdd, common_modes), folder, "comparator")
+    same_draw(offset_log, log)
+    return measure(log, vdd, len(common_modes))

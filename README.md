@@ -1,8 +1,10 @@
 # BAGEL
 
-BAGEL is a single-balanced active downconversion mixer for a 2.4 GHz direct-conversion receiver, on IHP SG13G2 with sg13_lv devices at 1.2 V. Its switching pair runs in OFF overlap mode: the LO common mode is set by a replica so that at each LO crossing both switches are off, which closes the direct path for the switches' flicker noise to the zero-IF output. At every power-up a 6-bit current-steering DAC, a StrongARM comparator and a SAR controller null the differential IF offset, and the SAR then stops the comparator clock.
+BAGEL is a single-balanced active downconversion mixer for a 2.4 GHz direct-conversion receiver, on IHP SG13G2 with sg13_lv devices at 1.2 V. Its switching pair runs in OFF overlap mode: the LO common mode is set by a replica so that at each LO crossing both switches are off, which is meant to close the direct path for the switches' flicker noise to the zero-IF output. At every power-up a 6-bit current-steering DAC, a StrongARM comparator and a SAR controller null the differential IF offset, and the SAR then stops the comparator clock.
 
-This is the first cut: every block is transistors on the kit, and the SAR logic runs in the whole-circuit simulation. Nothing is drawn yet.
+Every block is transistors on the kit, and the SAR logic runs in the whole-circuit simulation. Nothing is drawn yet.
+
+M3 carries a common-gate cascode, and its reference is cascoded the same way. The tail is kept near 0.12 pF so that a true ON overlap exists for comparison, and the LO bias resistors are about 3 kohm. The OFF-overlap bias holds the smaller switch near 1% of M3 at each crossing of the settled transient at every corner. We found that at 2.44 GHz, with the tail that small, this OFF overlap is louder than a true ON overlap at equal supply current, in the transient gate-transfer check and in the LPTV estimate alike. The switches are off at a crossing only while the tail sits at the transconductor's floor, where M3 and its cascode leave saturation and pass gate noise on. The noise_advantage row and the project's gate_advantage row are therefore unmet and stand in signoff/pending, with three recorded design attempts in doc/design_notes.md.
 
 ## Block diagram
 
@@ -22,20 +24,20 @@ This is the first cut: every block is transistors on the kit, and the SAR logic 
                       |
    lo_p, lo_n --> bagel_locm: cmim coupling, rhigh bias, CM replica (vcm)
                       |
-   rf ----------> bagel_gm: M3, bias mirrored from ibias, nbias reference
+   rf ----------> bagel_gm: cascode XMC over M3, cascoded reference, nbias reference
 ```
 
 | block | file | contents |
 |---|---|---|
-| bagel_gm | spice/bagel_gm.spice | M3 (300 um / 0.13 um), its diode reference fed by ibias, rhigh gate bias, cmim RF coupling, PMOS mirror to the nbias reference |
-| bagel_switch | spice/bagel_switch.spice | M1 and M2 (40 um / 0.13 um each) |
-| bagel_load | spice/bagel_load.spice | two rppd loads of about 750 ohm, cmim across the IF |
-| bagel_locm | spice/bagel_locm.spice | LO coupling caps, rhigh bias resistors, CM replica at a quarter of a switch's W/L fed with 5 uA |
+| bagel_gm | spice/bagel_gm.spice | M3 (300 um / 0.13 um) under a cascode (80 um / 0.25 um), M3's reference cascoded the same way at 17.5 uA, vcas from a long diode, 4 pF RF coupling, a 16 um2 long-channel copy of ibias into a PMOS mirror that feeds nbias, M3's reference and vcas |
+| bagel_switch | spice/bagel_switch.spice | M1 and M2 (20 um / 0.13 um each) |
+| bagel_load | spice/bagel_load.spice | two rppd loads of about 570 ohm, cmim across the IF |
+| bagel_locm | spice/bagel_locm.spice | LO coupling caps, 3 kohm rhigh bias resistors, CM replica: a switch at 8 um over a 33 kohm floor, fed with 5 uA |
 | bagel_trimdac | spice/bagel_trimdac.spice | six binary-weighted long-channel unit sinks, steering pairs, search-shift unit |
 | bagel_comp | spice/bagel_comp.spice | 7 kohm / 1 pF input RC, StrongARM latch, NAND SR latch |
 | bagel_core | spice/bagel_core.spice | gm, switch, load and DAC, with estimated wire loads |
 | bagel | spice/bagel.spice | core, LO CM network and comparator |
-| bagel_sar | rtl/bagel_sar.sv | SAR controller: reset synchroniser, two cycles a bit, gated comparator clock, done |
+| bagel_sar | rtl/bagel_sar.sv | SAR controller: reset synchroniser, code at 100000 from reset, two cycles a bit, gated comparator clock, done |
 
 ## Ports of bagel
 
@@ -110,5 +112,6 @@ From the first whole run of `make check` on 8 cores (44.8 minutes of wall time, 
 | lptv/ | the LPTV noise estimator |
 | measure/ | waveform and figure measurements |
 | signoff/ | the sign-off configuration, the project's copy of the locked limits, and the pending list |
-| doc/ | design notes, design review, layout rules |
-| tests/ | the project's own tests |
+| doc/ | design notes, design review, layout rules, the crossing and clock-delay tables |
+| crossings/ | the configuration of the crossing corners and the script that tabulates them |
+| tests/ | the project's own tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |

@@ -38,10 +38,6 @@ A check that both switches conduct at the frozen crossing failed even with vcm a
 
 The first noise_modes runs put the LO CM resistors' 1/f noise among the largest terms (26% of the OFF-mode density at 100 kHz in `signoff sim noise_modes --corner tt`, quarter-size replica). A frozen phase holds the gate at its instantaneous LO voltage and vcm at its own, so each rhigh carries the gate's whole swing as a DC current in the frozen operating point. In the circuit that current is at the LO: the resistance fluctuation times it lies around the LO and its harmonics, where the gate is held by the coupling capacitor, and only the current's cycle average makes noise at the IF, which is nil for a resistor behind a capacitor. Carrying the current's sign alone was not enough, because the switch's transfer from that gate is large only in the half cycle when the switch is on. The bench now takes each held resistor's 1/f density at its cycle-average current, from the device's own coefficient (benches/noise_phases.py, average_current_density).
 
-## OFF overlap is not yet quieter than ON overlap
-
-noise_modes at tt (schematic, `signoff sim signoff/bagel.toml noise_modes --corner tt`) reads advantage_db = -0.25 dB against the 1 dB of the noise_advantage row: 13.27 uV of integrated output noise in OFF mode against 12.89 uV in ON mode at equal supply current (LPTV estimate, schematic). In OFF mode the tail sits between about 0.14 and 0.32 V, so M3 is near triode, and a switch's gate noise reaches the IF through the tail and M3's low output resistance while that switch is on. The switch 1/f density at 100 kHz is therefore higher in OFF mode (1.6e-17 V2/Hz a switch) than in ON mode (1.0e-17), the opposite of what OFF overlap is for, and the rhigh thermal noise takes the same path. The runs so far: -0.34 dB with the quarter-size replica, -0.50 dB with the equal replica, -0.25 dB with the 1/f rule above. The levers left are a higher tail in OFF mode (wider switches with the replica scaled, so the on-switch needs less gate-source voltage, and a larger tail capacitance against the dip at each crossing), a smaller rhigh (its thermal noise takes 27% of the OFF density), and a longer M3 for more output resistance.
-
 ## IIP2 tones put IM3 on the IM2 bin
 
 With tones at f_LO + 2 and f_LO + 3 MHz, 2 f1 - f2 equals f2 - f1, so a single run (`signoff sim iip2 --corner tt`, seed 4) measured IM3 (0.56 to 0.81 mV at -30 dBm) rather than IM2 (30 to 36 uV) and would have read IIP2 near 12 dBm. The iip2 bench runs the pair twice, the second with both tones inverted: odd-order products change sign, so the half sum holds the even-order products alone and the half difference the fundamentals.
@@ -49,3 +45,76 @@ With tones at f_LO + 2 and f_LO + 3 MHz, 2 f1 - f2 equals f2 - f1, so a single r
 ## IIP2 floor as high as IM2
 
 In the same iip2 runs, with gear integration at reltol 1e-4, the part that should cancel between the two runs sat near 15 to 19 uV, level with IM2, and IM2 did not follow its 2:1 slope. The two-tone decks use trapezoidal integration, which brings the floor to about 1.5 uV at about 2 CPU-minutes a run (gear at reltol 1e-5 reached the same floor in 5.7 CPU-minutes). The record starts at 0.2 us, after the floor had fallen from 13 uV at 0.05 us to 1.3 uV, and the bench fails unless IM2 stands 20 dB above the floor, read at 2 and 3 MHz in the half sum where only fourth-order products land. At -30 dBm a tone, IM2 rose 12.7 dB from -36 dBm (2:1); from -30 to -24 dBm it rose 14.7 dB as the fundamentals compressed, so -30 dBm is the highest usable power and the bench cannot resolve an IIP2 much above 42 dBm.
+
+## First-cut OFF overlap was no quieter than ON overlap
+
+noise_modes at tt on the first cut read advantage_db = -0.25 dB (LPTV estimate, schematic, first whole run). In OFF mode the tail sat between about 0.14 and 0.32 V, so M3 was near triode and a switch's gate noise reached the IF through M3's low output resistance while that switch conducted. The cascoded core below was the answer to that, and the notes after it say why it did not close the gap.
+
+## Crossing share overstated by straight-line interpolation
+
+Near a crossing a switch in weak inversion can change its current tenfold in one 10 ps step, so a straight line between samples overstated the current at the crossing instant (a synthetic test read up to 6% where 4% was right). benches/overlap.py interpolates each current on its logarithm when both neighbouring samples are positive.
+
+## New transconductor devices in the estimator
+
+The cascode XMC, its reference XMBC, the mirror outputs XMPB and XMPV and the cascode bias diode only move the current into the tail, and vcas has no filter below the LO, so their noise reaches the tail at f_LO and 3 f_LO and is commutated like M3's; the coherent rule would have dropped it. They are on the RF side. XMBL, XMCOPY, XMPD, XMPS and XMREF also feed nbias, whose large gate capacitances band-limit them below the LO, so they use the coherent rule. A bagel_gm device that is on neither list, other than a capacitor, now fails the noise benches.
+
+## The ON reference needs vcm above vdd
+
+With vcm searched only up to vdd, the ON reference reached a crossing share of 26.9% at 20 uA, and 22.9% once ibias was trimmed to 17.5 uA for equal supply current, because in ON mode M3 gains headroom and draws 11% more (noise_modes at tt). The bench now searches vcm up to 0.3 V above vdd; it settles at 1.25 V and 17.5 uA with a share of 25.1%. Only the bench drives that level, and the reference's gates then peak near 1.85 V.
+
+## The frozen-phase deck has grown
+
+The flat noise bench injects at 64 nets (21 in the DAC, 18 in the comparator, the code and done lines), which is 4161 small-signal analyses a mode and most of the noise benches' CPU time.
+
+## Offset run accuracy depends on the time step
+
+With gear integration at reltol 1e-4, the pre-trim offset moved 0.044 mV between 10 ps and 5 ps steps, and about 0.17 mV at 20 ps (tt, seed 1, first-cut schematic). Trapezoidal integration at 10 ps gives the gear-at-5-ps figure to 0.2 uV at equal or lower cost, so the offset run uses it.
+
+## Trim segments are set by the IF pole
+
+The IF settles with a time constant of about 17 ns at tt and 20 ns at ss_cold, with a slower tail of about 60 ns after power-up, so the offset run's segments are 140 ns first, 80 ns for a one-code step and 95 ns for a step across the range, with 20-period averaging windows. Against long runs the centre offset is within 0.01 to 0.04 mV, and the end codes fall short of their reach by under 1 mV, which makes range_margin_mv err on the safe side. With the new circuit costing about 30% more per simulated nanosecond and the comparator deck added, the trim bench costs about what it did.
+
+## Comparator trials that did not decide
+
+At 5 ns of evaluation an input 85 uV from the threshold had not resolved, and at 8 ns at ss_cold one 12 uV away reached only 0.6 V of latch split. The comparator deck now gives each trial 20 ns (the real clock is high for 50 ns).
+
+## Decision state in ngspice's control language
+
+A `let` made after `tran` lands in that run's plot and is lost when the plot is destroyed, so the bisection carried the wrong decision forward. The decision now lives in a `set` string variable, updated from the const plot.
+
+## Mismatch draws follow the netlist order
+
+Seed 1's comparator offset moved from -2.72 to -1.40 mV between the first cut and the cascoded core although the comparator is unchanged, because bagel_gm gained devices ahead of it and the draws run in netlist order. This is why the comparator deck keeps the whole top cell first, and checks that nbias and vcm match the offset run's to 2 uV.
+
+## The cascode cannot stay saturated in OFF overlap
+
+We added a common-gate cascode XMC on M3, cascoded M3's reference the same way (XMBC over XMB), and cut the tail to about 0.12 pF. A DC sweep of bagel_gm alone with the tail held (scratch deck, schematic, vcas forced) shows that with M3 at 0.13 um the cascoded transconductor reaches 10 kohm only with the tail at 0.55 to 0.7 V (5 to 9 kohm at ff_hot), because M3's own output resistance at 0.1 to 0.25 V of drain voltage is a few hundred ohms. With the tail that small, the tail follows the gates: in a scratch transient at tt (switches 20 um, vcm from a source) the tail swings about 0.3 V each half cycle and sits at its lowest exactly at the crossings. A switch can only be off at a crossing, as OFF overlap requires, if the tail has fallen so far that M3 and its cascode leave saturation, since no capacitance is left to carry M3's current through the crossing. To hold the smaller switch under 5% of M3 at the crossings, vcm has to sit near 0.45 to 0.55 V, and the tail then spans about 0.15 to 0.4 V, where no cascode fits. The tail's lowest conducting level is therefore about 0.15 to 0.2 V in OFF mode, not the 0.36 V of the headroom budget, and the transconductor presents a few kilohms there, not 10 kohm. This is not mended: it follows from a small tail and a sinusoidal LO of 0.6 V at the gates, and it is on the pending list.
+
+## Conversion gain fell to 4 dB with the first cascode
+
+The first cascoded core (M3 400 um / 0.2 um for output resistance, cascode 80 um / 0.25 um with vcas near 0.6 V, 2 pF RF coupling, R_L of 570 ohm) read 6.1 dB at tt and 4.3 dB at ff_hot (`signoff sim gain --corner tt,ss_cold,ff_hot`). Three things took the gain. The longer M3 doubled the gate capacitance, and with the 2 pF coupling capacitor that divider lost 3 dB. With vcas at 0.6 V the cascode held M3's drain near 0.1 V, so M3 ran in triode for much of the cycle and its low output resistance shunted the RF current. And the OFF-mode tail, low at every crossing, starves M3 there. We went back to M3 at 300 um / 0.13 um, doubled the coupling capacitor to 4 pF, raised vcas to about 0.8 V (a narrow long diode, XMV 0.25 um / 4 um), so that in OFF mode the cascode acts as a small series resistance and leaves M3 all of the tail voltage, and raised M3's reference to 17.5 uA with R_L at 570 ohm. The gain bench then reads 11.19 dB at tt, 12.78 dB at ss_cold and 9.27 dB at ff_hot, with 8.3 to 11.8 MHz of bandwidth (same command, schematic).
+
+## A smaller tail capacitance raised the crossing share
+
+With the cascode cut to 40 um to bring the tail from 0.15 pF to 0.09 pF at 2.5 GHz (small-signal admittance of the core at a crossing, scratch deck), the transient crossing share rose from 2.1% to 5.0 to 6.6% at the same replica (scratch transients at tt, ss_cold and ff_hot). A smaller tail follows the gates further down, so the switches still conduct when the gates meet. We kept the 80 um cascode (about 0.12 pF with a 15 fF tail wire) and lowered vcm instead.
+
+## Replica tracking over the corners
+
+A replica that put vcm one switch Vgs above a follower of the cascode bias (the transconductor's floor) gave an almost flat vcm of 0.66 V over the corners, while the crossing share needs vcm about 80 mV higher at ss_cold and 40 mV lower at ff_hot than at tt (scratch transients with vcm from a source). The replica is now a switch at its crossing current density (XMR, 8 um) over a 33 kohm rhigh floor, fed with 5 uA, which gives vcm near 0.52 V at tt. The transient crossing share reads 1.0% at tt, 1.3% at ss_cold and 1.3% at ff_hot (scratch transients of the final core).
+
+## OFF overlap is not quieter than ON overlap in transient
+
+Every design attempt on the gate path left OFF overlap louder than a true ON reference. Each figure below is the transfer from a 5 mV, 4 MHz tone in series with g_p to the differential IF, over one IF period of a scratch transient at tt on the schematic, with the modes judged by their transient crossing share. In the same scratch runs the ON reference, with vcm from a source through the bias resistors, read 0.36 V/V at vcm 1.1 V (18% share, not yet ON by the definition) and 0.27 to 0.32 V/V at 1.2 to 1.4 V (23 to 44% share).
+
+| attempt | change | OFF share | OFF transfer |
+|---|---|---|---|
+| 1 | cascode 80 um / 0.25 um, vcas 0.71 V, tail near 0.12 pF, vcm 0.6 V | 4.0% | 0.61 V/V |
+| 2 | vcas lowered to 0.58 to 0.66 V so the cascode saturates lower, vcm 0.5 to 0.55 V | 2.6 to 4.4% | 0.44 to 0.46 V/V |
+| 3 | cascode 40 um for a 0.09 pF tail, replica at vcm near 0.46 V | 5.0 to 6.6% | 0.56 to 0.64 V/V |
+| final | vcas 0.8 V for the gain, replica over a 33 kohm floor | 1.0 to 1.3% | 0.64 to 0.67 V/V |
+
+The analysis agrees. With the tail small enough to follow the gates, the switches are off at a crossing only while the tail sits at the transconductor's floor, where M3 and its cascode are out of saturation and present about 1 kohm. A switch's gate noise then moves M3's current through that conductance for part of each half cycle, which the ON reference, whose tail stays at 0.6 to 0.8 V with the cascode saturated, does not do. Both modes share the tail-capacitance path, about 2 R_L C_tail f_LO, or 0.33 V/V for 0.12 pF and 570 ohm. So OFF overlap adds a path rather than removing one. The bench figures from gate_transfer and noise_modes are in the README.
+
+## Budget of the advantage from the ON reference
+
+The contributor list of the true ON reference (noise_modes at tt, LPTV estimate, schematic, vcm 1.25 V, ibias 17.5 uA) gives the gate sources at 100 kHz as the switch flicker noise, 20.3%, and the bias resistors, 2.5%; the replica is not in the ON circuit. Together that is 22.8%, just over the 21% that a 1 dB advantage needs if OFF overlap removed the gate path entirely, and far under the 50% that 3 dB needs. So the stretch row is out of reach by the budget alone, and the 1 dB row needs an OFF mode with almost no gate path. The OFF list of the same run shows the opposite: each switch's flicker density is 1.9e-17 V2/Hz against 1.0e-17 in the ON reference, and M3 and the source resistor read about 2.5 dB higher at the output, which points to more conversion gain in the OFF estimate (the ON reference also runs at 12% less ibias). The estimate's advantage_db is -1.12 dB.
