@@ -19,7 +19,7 @@ FLICKER = re.compile(r"flicker|1/f|1overf")
 # reaches the tail at f_LO and 3 f_LO too and is commutated like M3's. The long-channel
 # copy pair, its PMOS mirror and the nbias reference also feed the DAC and the replica, and
 # the large gates on their nodes band-limit them well below the LO, so they are coherent.
-RF_SIDE = ("xm3", "xmc", "xmb", "xmbc", "xmpb", "xmpv", "xrg", "xcc")
+RF_SIDE = ("xm3", "xmc", "xmb", "xmbc", "xmpb", "xmpv", "xrg", "xcc", "xcv")
 RF_SIDE_PREFIXES = ("xmv",)
 REFERENCE_SIDE = ("xmbl", "xmcopy", "xmcc", "xmpd", "xmps", "xmref")
 SOURCE_RESISTOR = "rrf"
