@@ -83,10 +83,12 @@ On a fresh machine with the kit and tools installed:
 
 | command | what it does |
 |---|---|
-| `make system` | the main job: builds the SAR for co-simulation and runs the system bench at tt (power-up, calibration and a downconverted tone on the worst of 20 mismatch seeds) |
+| `make system` | the main job: builds the SAR for co-simulation and runs the system bench at tt (power-up, calibration and a downconverted tone on the worst of 20 mismatch seeds), about 17 minutes on one core |
 | `make check` | the test command: builds everything from source, runs the project's tests, then `signoff run` on each configuration in signoff/ and prints signoff/pending |
 
-.ci/run installs what the checks need and calls `make check`.
+.ci/run installs what the checks need (Debian's packages for a missing ngspice, Icarus Verilog, make or patch, and numpy and pytest from PyPI) and calls `make check`.
+
+Two longer runs stay outside CI, and their tables are committed: `make crossings` runs each block's shortest bench at five crossing corners (doc/crossings.md), and `make clock_delay` runs the system bench at tt and ff_hot with the calibration clock moved by a quarter LO period at a time (doc/clock_delay.md).
 
 ## CPU time
 
