@@ -250,17 +250,17 @@ One reviewer with no part in the change got the specification and the changed pl
    * - V1
      - The OFF claim fails at a 0.12 pF tail: M3 discharges the tail about as fast as the gates fall, so the pencil share at a crossing is 16 to 18% at every corner, and vcm barely moves it.
      - high
-     - Not held as stated: the kit's transient reads a crossing share of 1.1 to 1.6% at the three corners. It holds in its cause: what the tail carries at a crossing decides the overlap (V2).
+     - Not held as stated: the kit's transient reads a crossing share of 0.43 to 0.65% at the three corners in the final whole run (1.1 to 1.6% before the vcas capacitor of V2). It holds in its cause: what the tail carries at a crossing decides the overlap (V2).
      - noise prints crossing_share_pct at every corner and fails above 5%.
    * - V2
      - The 0.12 pF budget holds only with the cascode saturated; in OFF mode XMC is in triode and the tail also carries XMC's channel and M3's drain, about 0.5 pF in the pencil model. vcas, a 70 kohm diode node, sits across XMC's channel capacitance from a tail that swings at 2 f_LO.
      - high
-     - Held: the tail reads 0.33 pF at the OFF crossing in the kit's small-signal run, against about 0.12 pF with the cascode saturated. The budget now names both. vcas gets a 0.6 pF cmim to ground.
+     - Held: the tail read 0.33 pF at the OFF crossing in the kit's small-signal run, against about 0.12 pF with the cascode saturated. vcas gets a 0.6 pF cmim to ground, which holds the cascode's gate, so its channel joins the tail at the crossing (0.42 to 0.46 pF) and the gain at ff_hot falls by 0.5 dB to 8.73 dB (design notes). The budget names both figures.
      - noise prints tail_capacitance_pf at the first frozen crossing; the gain bench at ff_hot covers the gain margin.
    * - V3
      - The ON reference cannot be reached by searching vcm up to 1.0 V: the share levels off at 24%.
      - high
-     - Held up to vdd: at vcm = vdd the share is 27% at 20 uA and 23% once ibias is trimmed for equal current. The search now goes 0.3 V above vdd, only in the bench, and reaches 25% at vcm 1.25 V and ibias 17.5 uA.
+     - Held up to vdd: at vcm = vdd the share is 27% at 20 uA and 23% once ibias is trimmed for equal current. The search now goes 0.3 V above vdd, only in the bench, and reaches 26.7% at vcm 1.25 V and ibias 17.5 uA (final whole run).
      - noise_modes and gate_transfer print on_vcm_v, on_ibias_ua and on_crossing_share_pct.
    * - V4
      - XMV at 0.25 um / 4 um puts vcas well above 0.8 V, and XMPV near the edge of saturation at ss_cold.

@@ -55,23 +55,34 @@ M3 carries a common-gate cascode, and its reference is cascoded the same way. Th
 
 ## Results
 
-Figures from the first whole run of `make check` on a clean clone (`signoff run signoff/bagel.toml`), on the schematic at every corner, with the worst of 20 mismatch seeds (seed 4) where the row takes one. Noise figures are LPTV estimates from 64 frozen LO phases.
+Figures from the final whole run of `make check` on a clean clone (`signoff run signoff/bagel.toml`), on the schematic at every corner, with the worst of 20 mismatch seeds (seed 10 at every corner) where the row takes one. Nothing is drawn or extracted yet.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| main_function_tt, main_function (system.cg_db) | at least 8 dB | 11.57 dB | 13.46 dB | 10.05 dB | system |
-| trimmed_offset | at most 10 mV | 3.48 mV | 1.65 mV | 3.17 mV | system |
+| main_function_tt, main_function (system.cg_db) | at least 8 dB | 11.56 dB | 14.27 dB | 9.12 dB | system |
+| trimmed_offset | at most 10 mV | 3.78 mV | 3.28 mV | 5.07 mV | system |
 | calibration_time | at most 2 us | 1.45 us | 1.45 us | 1.45 us | system |
-| conversion_gain | at least 8 dB | 11.57 dB | 13.50 dB | 10.05 dB | gain |
-| if_bandwidth | at least 4 MHz | 9.65 MHz | 8.24 MHz | 11.79 MHz | gain |
-| supply_current | at most 2.6 mA | 0.875 mA | | | supply |
-| nf_dsb | at most 22 dB | 8.16 dB | 7.23 dB | 8.81 dB | noise |
-| noise_advantage | at least 1 dB | -0.25 dB, not met | | | noise_modes |
-| pretrim_offset | reported | 0.09 to 5.51 mV over the 60 samples of the three corners | | | trim |
-| trim_range | at least 0 mV | 35.1 mV least, at ss_cold | | | trim |
-| iip2 (stretch) | at least 30 dBm | 36.98 dBm | | | iip2 |
+| trimmed_offset_planted_pos, _neg (own rows) | at most 10 mV | 0.31 and 0.31 mV from +33.3 and -33.3 mV | | | system_offset |
+| conversion_gain | at least 8 dB | 11.01 dB | 13.85 dB | 8.73 dB | gain |
+| if_bandwidth | at least 4 MHz | 9.69 MHz | 8.25 MHz | 11.82 MHz | gain |
+| supply_current | at most 2.6 mA | 1.139 mA | | | supply |
+| nf_dsb (LPTV estimate) | at most 22 dB | 6.43 dB | 4.97 dB | 7.79 dB | noise |
+| pretrim_offset | reported | 0.09 to 8.27 mV over the 60 samples of the three corners | | | trim |
+| trim_range | at least 0 mV | 30.1 mV least, at ff_hot | | | trim |
+| comparator_offset (own row) | at most 4 mV | 4.37 mV, not met | 4.07 mV, not met | 5.11 mV, not met | trim |
+| comparator_offset_end (own row) | at most 4 mV | 4.32 mV, not met | 4.07 mV, not met | 5.06 mV, not met | trim |
+| nbias_reference (own row) | 18 to 22 uA | 20.39 uA | 19.66 uA | 20.94 uA | trim |
+| iip2 (stretch) | at least 30 dBm | not measured: IM2 only 15.8 dB above the bench's numerical floor | | | iip2 |
 
-The model, the SAR's own benches and flow, and every drawn block are not built yet. Those rows and noise_advantage stand in signoff/pending with their reason, so the run ends SIGNOFF OPEN.
+The OFF-versus-ON comparison, both methods side by side (tt, schematic, final whole run). Both modes are judged at the crossing instants of the settled transient: the smaller switch carries 0.43% of M3 in OFF mode and 26.7% in the ON reference (vcm 1.25 V from the bench, ibias 17.5 uA for equal supply current).
+
+| figure | OFF overlap | ON reference | ON less OFF | limit | bench |
+|---|---|---|---|---|---|
+| integrated output noise, 10 kHz to 1 MHz (LPTV estimate) | 10.57 uV | 10.48 uV | -0.08 dB (noise_advantage) | at least 1 dB | noise_modes |
+| gate-to-IF transfer, 1 mV tones at 1 and 2 MHz (transient check) | 0.731 V/V | 0.273 V/V | -8.55 dB (gate_advantage, own row) | at least 1 dB | gate_transfer |
+| gate-to-IF transfer from the frozen phases | 0.214 V/V | 0.176 V/V | | | gate_transfer |
+
+OFF overlap is not quieter than the ON reference in either method, and the transient check shows the estimate understating the OFF mode's gate path by about 10 dB. The noise bench also prints, at every corner, the tail's lowest conducting level (0.18 to 0.22 V), the transconductor's impedance there (0.60 to 0.86 kohm, against the 10 kohm that was planned) and the tail capacitance at an OFF crossing (0.42 to 0.46 pF). These, the comparator offset (over its 4 mV budget at every corner, most at ff_hot), the model, the SAR's own benches and flow and every drawn block stand in signoff/pending with their reasons, so the run ends SIGNOFF OPEN.
 
 ## Sign-off
 
@@ -92,17 +103,21 @@ Two longer runs stay outside CI, and their tables are committed: `make crossings
 
 ## CPU time
 
-From the first whole run of `make check` on 8 cores (44.8 minutes of wall time, 203 CPU-minutes). Each run is one single-threaded ngspice job, so its wall time is its CPU time.
+The final whole run of .ci/run on a clean clone took about 34 minutes of wall time on 8 cores, 28 of them in the spec check. signoff does not report CPU time by bench, so the table gives single-bench runs (`signoff sim signoff/bagel.toml BENCH --corner CORNER -j 1`) on this machine while other runs shared it. Each run is one single-threaded ngspice job.
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| system | 3 corners, each 20 offset runs then 3.3 us with the SAR | 93.6 (30 to 32 a corner) |
-| trim | 60 samples | 59.3 (about 1 a sample) |
-| gain | 3 corners | 15.0 |
-| iip2 | tt, seed search and two tone pairs | 14.7 |
-| noise | 3 corners | 12.2 |
-| noise_modes | tt | 12.0 |
-| supply | tt | 0.6 |
+| system | 3 corners, each 20 offset runs then 2.5 us with the SAR | about 50 (16 to 17 a corner, 7.5 to 10 of it the seed search) |
+| trim | 60 samples and 3 typical draws | about 58 (offset run about 45 s and comparator deck about 9 s a sample) |
+| noise_modes | tt, two modes, ON search | 16 |
+| noise | 3 corners | 16 (2.5 to 7.5 a corner) |
+| iip2 | tt, seed search and two tone pairs | about 15 |
+| gain | 3 corners | 12 |
+| gate_transfer | tt, two modes, ON search | 12 |
+| system_offset | tt, two planted offsets | 12 |
+| supply and the planted fault | tt | 1 |
+
+That is about 190 CPU-minutes here. The slower machine that CI may also run on took 1.7 times as long per bench in the first cut, so a whole run there would need about 320 CPU-minutes, which does not fit a 2-core machine's two hours. The system bench's seed search (20 offset runs a corner, repeated from the trim bench because benches share no results) and the trim bench are the largest items; this is on the pending list as ci_cpu_budget.
 
 ## Layout of the project
 

@@ -118,3 +118,39 @@ The analysis agrees. With the tail small enough to follow the gates, the switche
 ## Budget of the advantage from the ON reference
 
 The contributor list of the true ON reference (noise_modes at tt, LPTV estimate, schematic, vcm 1.25 V, ibias 17.5 uA) gives the gate sources at 100 kHz as the switch flicker noise, 20.3%, and the bias resistors, 2.5%; the replica is not in the ON circuit. Together that is 22.8%, just over the 21% that a 1 dB advantage needs if OFF overlap removed the gate path entirely, and far under the 50% that 3 dB needs. So the stretch row is out of reach by the budget alone, and the 1 dB row needs an OFF mode with almost no gate path. The OFF list of the same run shows the opposite: each switch's flicker density is 1.9e-17 V2/Hz against 1.0e-17 in the ON reference, and M3 and the source resistor read about 2.5 dB higher at the output, which points to more conversion gain in the OFF estimate (the ON reference also runs at 12% less ibias). The estimate's advantage_db is -1.12 dB.
+
+## SAR transient at a third of the gain bench's rate
+
+Any XSPICE device makes ngspice drop trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), which doubled the time points of the system transient and multiplied its rejected steps by 15 (a 0.12 us record at tt took 35.1 CPU-seconds, 18.0 with `set xtrtol=7`). The co-simulation's 1 ns grid, the bridges' delays and d_cosim's queue changed nothing. The system decks set `xtrtol=7`, the step control of every other bench; the offset at code 27 reads 3.372 mV against 3.413 mV with 5 ps steps. With the record cut from 3.3 to 2.5 us (the offset over the 100 LO periods ending 1.7 us after reset release, 209 ns after done, then the tone) and raw points written without `linearize` (64 MB instead of 143), the system bench at tt went from 28.9 to 16.9 CPU-minutes (`signoff sim system --corner tt`, first-cut circuit, seed 4). The seed search, 20 runs of the trim bench's offset run, is now most of it.
+
+## Tone window edge off by one bit
+
+1.9 us + 0.1 us + 1/2 MHz came out as 2.4999999999999998e-06 s, which broke the whole-period check. The window edges are rounded to 1 ps.
+
+## A trimmed offset read as a missing unit prefix
+
+signoff takes a figure far under its limit, such as 0.17 mV against 10 mV, as a figure that lacks its unit's prefix, and reported the planted-offset rows as not measured. The system and system_offset benches list their trimmed offsets in `as_printed`.
+
+## vcm_step read LO ripple
+
+With bias resistors of a few kilohms, vcm carries LO ripple, and single-instant samples of it read 3.4 to 8.6 mV depending on the clock delay. vcm_step_mv is now averaged over whole LO periods.
+
+## The vcas capacitor cost 0.5 dB at ff_hot
+
+The changed-plan review (V2 in the design review) showed vcas, a 70 kohm diode node, sitting across the cascode's channel capacitance from a tail that swings at 2 f_LO, so we put 0.6 pF of cmim on it. With vcas held, the cascode's channel joins the tail at each OFF crossing: the tail reads 0.42 to 0.46 pF there (noise bench, every corner) against 0.33 pF before, the crossing share falls from 1.1 to 1.6% to 0.43 to 0.65%, and conversion gain at ff_hot falls from 9.27 dB (`signoff sim gain --corner ff_hot` before the capacitor) to 8.73 dB (final whole run, with it). The estimate's advantage moved from -1.12 to -0.08 dB and the transient gate advantage from -7.90 to -8.55 dB. We kept the capacitor; the 0.73 dB of gain margin at ff_hot is on the schematic, before extraction.
+
+## Comparator offset over its budget
+
+The trim bench's comparator deck reads up to 5.11 mV at ff_hot (sample 5) and 5.06 mV with both inputs at the lowest IF node of an end code, against the 4 mV that the offset budget gives the comparator; 6 and 5 of the 60 samples are over it, with worst figures of 4.37 mV at tt and 4.07 mV at ss_cold (final whole run). At 85 C the input pair's gain falls, so the latch pairs (4 um2 NMOS, 2 um2 PMOS) weigh more in the input-referred offset. The trimmed_offset row, comparator included, still holds at every corner (5.07 mV at ff_hot). Larger latch pairs are the fix, and the two rows stand on the pending list until then.
+
+## IIP2 no longer resolved
+
+The iip2 bench reads IM2 at 44.5 uV against a numerical floor of 7.2 uV in the half sum of its two runs, 15.8 dB apart, under the 20 dB that it requires, so it fails rather than report an IIP2 (final whole run). The cascoded core has less IM2 than the first cut, whose IIP2 read 36.98 dBm. The stretch row is on the pending list as not measured.
+
+## vcm moves during calibration at ss_cold
+
+The system bench prints vcm's change from the first comparator decision to the offset window: 29.1 mV at ss_cold, 4.7 mV at tt and 0.2 mV at ff_hot (final whole run), against 0.85 mV at ss_cold in the first cut. The trimmed offset still holds (3.28 mV at ss_cold), but the cause is not yet found; the replica over its 33 kohm floor and the 0.6 pF vcas capacitor charged at 5 uA (about 110 ns) both start more slowly than the first cut's bias did.
+
+## Crossing corners
+
+`make crossings` (doc/crossings.md) ran gain, supply and noise on the typical draw and trim on two mismatch samples at the five crossing corners, on the schematic. Every row held there. The thinnest is conversion gain at ff_hot_low (ff, 85 C, 1.08 V, passives bcs): 8.10 dB against 8 dB, because the low supply leaves the IF and the tail lowest while hot devices give the least gm/Id. The crossing share stays at 0.14 to 1.1%, and the tail figures at the crossings match those of the sign-off corners. The clock-delay run of design review R1 (doc/clock_delay.md) moved the trimmed offset by 0.009 mV at tt and 0.006 mV at ff_hot over 0 to 307 ps.
