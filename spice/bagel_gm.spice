@@ -21,8 +21,8 @@ XCV    vcas vss cap_cmim w=20u l=20u                           ; 0.6 pF, holds v
 XMBC   mref vcas xb vss sg13_lv_nmos w=1.4u l=0.25u ng=1       ; XMC's density at 17.5 uA
 XMB    xb mref vss vss sg13_lv_nmos w=5u l=0.13u ng=1          ; one finger of M3, so M3 runs at 60 x 17.5 uA
 XRG    mref gate vss rhigh w=1u l=13.5u                        ; about 20 kohm, far above the 50 ohm source at f_LO
-XCC    rf gate cap_cmim w=51u l=51u                            ; about 4 pF, five times M3's gate, for a small divider loss
+XCC    rf gate cap_cmim w=51u l=51u                            ; about 4 pF, for a small divider loss against M3's gate
 * transconductor and cascode
 XM3    x gate vss vss sg13_lv_nmos w=300u l=0.13u ng=60        ; gm/Id near 17 at 1 mA for the gain budget
-XMC    tail vcas x vss sg13_lv_nmos w=80u l=0.25u ng=16        ; tail near 0.12 pF, wide enough to hold the tail at the crossings
+XMC    tail vcas x vss sg13_lv_nmos w=80u l=0.25u ng=16        ; tail near 0.12 pF while saturated, about 0.45 pF at an OFF crossing in triode
 .ends bagel_gm
