@@ -3,9 +3,35 @@ PYTHON ?= python3
 SIGNOFF_CONFIGS := $(wildcard signoff/bagel*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all rtl setup test check system signoff clean
+.PHONY: all rtl setup test check system signoff clean layout layout_rules extracted
 
-all: rtl
+all: rtl layout extracted
+
+# drawn cells, each from its KLayout script; bagel_core draws the four blocks again inside itself
+DRAWN := bagel_gm bagel_switch bagel_load bagel_trimdac bagel_core
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	klayout -zz -t -r $<
+
+build/gds/bagel_core.gds: $(wildcard layout/bagel_*.py)
+
+# Magic's extraction of the drawn core, its fingers merged, for the benches
+extracted: build/extracted/bagel_core.merged.spice
+
+build/extracted/bagel_core.merged.spice: build/gds/bagel_core.gds layout/merge_fingers.py spice/bagel_core.spice
+	signoff extract signoff/bagel_core.toml bagel_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/bagel_core.spice $@
+
+# the kit's LU.b and wide-line spacing rules, by the project's own script
+layout_rules: layout
+	@set -e; for cell in $(DRAWN); do \
+	    echo "== layout rules $$cell"; \
+	    klayout -b -r layout/check_rules.py -rd gds=build/gds/$$cell.gds; \
+	done
 
 rtl:
 	$(MAKE) -C rtl
@@ -24,7 +50,7 @@ signoff: all
 	done; \
 	echo "== signoff/pending"; cat signoff/pending
 
-check: test signoff
+check: test layout_rules signoff
 
 # main job: power-up, calibration and a downconverted tone on the worst seed, at typical
 system: all

@@ -2,7 +2,7 @@
 import re
 from dataclasses import dataclass
 
-from benches import simulation
+from benches import extracted, simulation
 
 # trial range and resolution
 BRACKET = 50e-3
@@ -18,8 +18,7 @@ TIME_STEP = 200e-12
 # cmp must be at full swing, and the latch must have moved the right way by half the supply
 FULL_SWING = 0.1
 LATCH_SPLIT = 0.5
-REFERENCE_DEVICE = "@n.xdut.xcore.xgm.xmref.nsg13_lv_nmos[ids]"
-MIRROR_DEVICE = "@n.xdut.xcore.xgm.xmps.nsg13_lv_pmos[ids]"
+CORE_PATH = "xdut.xcore"
 MIRROR_TOLERANCE = 0.01
 # bias nodes that carry the draw of the blocks before the comparator; the logs print 6 digits
 DRAW_NODES = ("xdut.nbias", "xdut.vcm")
@@ -68,11 +67,12 @@ def _trial(case):
 def deck(header, vdd, common_modes):
     """Top cell first, so that the comparator has the same draw as in the offset run."""
     threshold = vdd / 2
+    cells = simulation.project_cells()
     control = [
         "set num_threads=1",
         "op",
-        f"let reference = {REFERENCE_DEVICE}",
-        f"let mirror = {MIRROR_DEVICE}",
+        f"let reference = {extracted.probe_sum(cells, 'bagel_gm', 'xmref', CORE_PATH)}",
+        f"let mirror = {extracted.probe_sum(cells, 'bagel_gm', 'xmps', CORE_PATH)}",
         "echo reference_current $&reference $&mirror",
         "destroy all",
         "setplot const",

@@ -1,6 +1,5 @@
 BAGEL conversion gain and IF bandwidth
 .include benches/include/bagel_bench.spice
-.include spice/bagel_core.spice
 .include spice/bagel.spice
 .param fl=2.44g
 .options method=gear reltol=1e-4

@@ -1,4 +1,5 @@
 """Gate-to-IF transfer in OFF overlap and in the ON reference: transient with the LO running, and frozen phases."""
+import dataclasses
 import pathlib
 import sys
 from dataclasses import dataclass
@@ -36,8 +37,7 @@ def with_tones(devices, tones=TONES, amplitude=TONE_AMPLITUDE):
     for device in devices:
         if device.block == "bagel_locm" and set(device.nodes) & set(tones):
             nodes = tuple(f"{node}_cm" if node in tones else node for node in device.nodes)
-            device = noise_circuit.Device(device.name, device.path, device.block, nodes, device.model,
-                                          device.parameters)
+            device = dataclasses.replace(device, nodes=nodes)
         moved.append(device)
     if not any(f"{gate}_cm" in device.nodes for device in moved for gate in tones):
         raise noise_phases.NoiseBenchError("no LO CM device ends on a switch gate")

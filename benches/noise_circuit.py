@@ -28,6 +28,7 @@ class Device:
     nodes: tuple
     model: str
     parameters: str
+    finger: str = ""
 
     @property
     def local(self):
@@ -35,7 +36,8 @@ class Device:
 
     @property
     def label(self):
-        return "/".join(self.path)
+        """Its path; a finger of an extracted device also carries its extracted name."""
+        return "/".join(self.path) + (f"#{self.finger}" if self.finger else "")
 
     @property
     def letter(self):

@@ -1,4 +1,5 @@
 """One frozen-phase noise estimate: settled transient, 64 frozen LO phases, transconductor run, estimator."""
+import dataclasses
 import math
 import os
 import pathlib
@@ -10,7 +11,7 @@ import numpy as np
 
 import lptv
 import measure
-from benches import noise_circuit, noise_phases, overlap, simulation
+from benches import extracted, noise_circuit, noise_phases, overlap, simulation
 
 STOP_PERIODS = 976                      # 400 ns, several times the 50 ns M3 gate bias settling
 WINDOW_PERIODS = 100
@@ -59,8 +60,8 @@ OFF = Mode("off")
 # circuit
 
 def library():
-    parts = [pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()]
-    parts += [(simulation.ROOT / "spice" / f"{name}.spice").read_text() for name in ("bagel_core", "bagel")]
+    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    parts = [cells, *simulation.levels_above(cells)]
     parts.append(simulation.BENCH_INCLUDE.read_text())
     return noise_circuit.read_subcircuits("\n".join(parts))
 
@@ -73,6 +74,7 @@ def bench_devices(cells, mode, ibias):
     """
     ports = cells["bagel"].ports
     devices = noise_circuit.flatten(cells, "bagel", {port: "0" if port == "vss" else port for port in ports})
+    devices = extracted.annotate(devices, cells)
     if mode.on:
         devices = [device for device in devices
                    if device.block != "bagel_locm" or set(device.nodes) & set(GATES)]
@@ -89,14 +91,25 @@ def bench_devices(cells, mode, ibias):
 
 
 def find(devices, block, local):
-    hits = [device for device in devices if device.block == block and device.local == local]
-    if len(hits) != 1:
-        raise noise_phases.NoiseBenchError(f"{len(hits)} devices {local} in {block}, where one is expected")
-    return hits[0]
+    """The fingers of one schematic device: one device in a schematic, one a finger once extracted."""
+    hits = tuple(device for device in devices if device.block == block and device.local == local)
+    if not hits:
+        raise noise_phases.NoiseBenchError(f"no device {local} in {block}")
+    if len({device.label.split("#")[0] for device in hits}) != 1:
+        raise noise_phases.NoiseBenchError(f"{local} in {block} stands for more than one device")
+    return hits
 
 
 def current_vector(device):
     return f"@n.{device.name}.n{device.model.lower()}[ids]"
+
+
+def current_vectors(fingers):
+    return [current_vector(device) for device in fingers]
+
+
+def current_sum(fingers):
+    return "(" + " + ".join(current_vectors(fingers)) + ")"
 
 
 def flat_deck(title, header, devices, extra, control):
@@ -130,11 +143,9 @@ class Settled:
 
 
 def replica(devices):
-    """The CM replica, or None where the bench has removed it (ON mode)."""
+    """The CM replica's fingers, or None where the bench has removed it (ON mode)."""
     hits = [device for device in devices if device.block == "bagel_locm" and device.local == "xmr"]
-    if len(hits) > 1:
-        raise noise_phases.NoiseBenchError(f"{len(hits)} replicas xmr in bagel_locm")
-    return hits[0] if hits else None
+    return find(devices, "bagel_locm", "xmr") if hits else None
 
 
 def transient(header, devices, folder, name, stop_periods=STOP_PERIODS, keep=()):
@@ -142,11 +153,9 @@ def transient(header, devices, folder, name, stop_periods=STOP_PERIODS, keep=())
     m1, m2 = (find(devices, "bagel_switch", local) for local in SWITCHES)
     m3 = find(devices, "bagel_gm", "xm3")
     feed = replica(devices)
-    currents = [current_vector(device) for device in (m1, m2, m3)]
+    groups = [m1, m2, m3] + ([feed] if feed is not None else [])
     held = ["v(g_p)", "v(g_n)", "v(tail)", "v(vcm)", "v(if_p)", "v(if_n)"]
-    vectors = held + ["i(vdd)"] + currents
-    if feed is not None:
-        vectors.append(current_vector(feed))
+    vectors = held + ["i(vdd)"] + [vector for group in groups for vector in current_vectors(group)]
     vectors += [vector for vector in keep if vector not in vectors]
     stop = stop_periods / simulation.LO_FREQUENCY
     control = [
@@ -162,7 +171,10 @@ def transient(header, devices, folder, name, stop_periods=STOP_PERIODS, keep=())
     phases = {vector[2:-1]: noise_phases.phase_values(time, wave[vector], simulation.LO_FREQUENCY,
                                                       stop, WINDOW_PERIODS)
               for vector in ("v(g_p)", "v(g_n)", "v(tail)", "v(vcm)")}
-    switch_p, switch_n, gm = (wave[vector] for vector in currents)
+    def summed(fingers):
+        return sum(wave[vector] for vector in current_vectors(fingers))
+
+    switch_p, switch_n, gm = (summed(group) for group in (m1, m2, m3))
     return Settled(
         phases=phases,
         if_average={net: measure.average(time, wave[f"v({net})"], start, stop) for net in ("if_p", "if_n")},
@@ -172,8 +184,7 @@ def transient(header, devices, folder, name, stop_periods=STOP_PERIODS, keep=())
         crossing_shares=overlap.crossing_shares(time, wave["v(g_p)"], wave["v(g_n)"], switch_p, switch_n, gm,
                                                 start, stop),
         tail_low=overlap.lowest_conducting_level(time, wave["v(tail)"], switch_p, switch_n, gm, start, stop),
-        replica_current=(measure.average(time, wave[current_vector(feed)], start, stop)
-                         if feed is not None else None),
+        replica_current=(measure.average(time, summed(feed), start, stop) if feed is not None else None),
         time=time if keep else None,
         wave={vector: wave[vector] for vector in keep} if keep else None,
     )
@@ -187,6 +198,8 @@ def injection_nets(devices):
               if device.letter == "v" and device.nodes[1] == noise_circuit.GROUND}
     found = {}
     for device in devices:
+        if device.block == extracted.CORE and extracted.is_wiring(device):
+            continue
         if device.letter in "xr":
             for node in noise_phases.terminals(device):
                 if node != noise_circuit.GROUND and node not in driven:
@@ -227,9 +240,9 @@ def phase_deck(header, devices, settled, mode, nets):
         control += hold_phase(held, k)
         control += [
             "op",
-            f"let current_m1 = {current_vector(m1)}",
-            f"let current_m2 = {current_vector(m2)}",
-            f"let current_m3 = {current_vector(m3)}",
+            f"let current_m1 = {current_sum(m1)}",
+            f"let current_m2 = {current_sum(m2)}",
+            f"let current_m3 = {current_sum(m3)}",
             f"echo operating_point {k} $&current_m1 $&current_m2 $&current_m3",
             f"noise v(if_p,if_n) vrf {IF_GRID} 1",
             "setplot noise1",
@@ -307,11 +320,25 @@ def operating_points(log):
 # transconductor alone
 
 def transconductor(cells, devices):
-    """bagel_gm alone, flattened under the same path as in the bench."""
+    """bagel_gm alone, under the same names as in the bench.
+
+    From an extracted core it is the transconductor's fingers with the wiring
+    capacitors that touch them, whose other ends go to ground.
+    """
     m3 = find(devices, "bagel_gm", "xm3")
-    return noise_circuit.flatten(cells, "bagel_gm",
-                                 {port: "0" if port == "vss" else port for port in cells["bagel_gm"].ports},
-                                 m3.path[:-1], "bagel_gm")
+    if not extracted.is_extracted(cells):
+        return noise_circuit.flatten(cells, "bagel_gm",
+                                     {port: "0" if port == "vss" else port for port in cells["bagel_gm"].ports},
+                                     m3[0].path[:-1], "bagel_gm")
+    own = [device for device in devices if device.block == "bagel_gm"]
+    nets = {node for device in own for node in device.nodes}
+    wiring = []
+    for device in devices:
+        if device.block == extracted.CORE and device.letter == "c" and set(device.nodes) & nets:
+            nodes = tuple(node if node in nets else noise_circuit.GROUND for node in device.nodes)
+            if len(set(nodes)) == 2:
+                wiring.append(dataclasses.replace(device, nodes=nodes))
+    return own + wiring
 
 
 def rf_deck(header, cells, devices, settled, ibias):
@@ -513,9 +540,26 @@ def frozen_estimate(header, cells, devices, settled, mode, ibias, folder):
     return Result(lptv.estimate(phases, rf), settled, currents, ratio, count, tail)
 
 
+def by_device(rows):
+    """Contributor rows with the fingers of an extracted device added up, largest share first."""
+    summed = {}
+    for source, kind, density, share in rows:
+        name = re.sub(r"#\S+", "", source)
+        if name in summed:
+            if summed[name][0] != kind:
+                raise noise_phases.NoiseBenchError(f"{name}: fingers of one device with kinds "
+                                                   f"{summed[name][0]} and {kind}")
+            summed[name][1] += density
+            summed[name][2] += share
+        else:
+            summed[name] = [kind, density, share]
+    return sorted(((name, kind, density, share) for name, (kind, density, share) in summed.items()),
+                  key=lambda row: -row[3])
+
+
 def contributor_lines(estimate, title, smallest=1e-4):
     """Comment lines of the contributors at the spot frequency, down to a share of `smallest`."""
-    rows = estimate.contributors()
+    rows = by_device(estimate.contributors())
     shown = [row for row in rows if row[3] >= smallest]
     lines = [f"# LPTV estimate from {estimate.phase_count} frozen phases, {title} at 100 kHz",
              f"# {'source':<24} {'kind':<10} {'V^2/Hz':>10} {'share %':>8}"]

@@ -59,12 +59,26 @@ def mismatch_header(header, seed):
     return "\n".join(lines) + "\n"
 
 
+def levels_above(cells):
+    """The project's level cells that signoff's netlist does not hold already.
+
+    bagel_core comes from signoff once it is drawn (its extraction), and from spice/ before.
+    """
+    return [(ROOT / "spice" / f"{name}.spice").read_text() for name in ("bagel_core", "bagel")
+            if not re.search(rf"^\s*\.subckt\s+{name}\s", cells, re.IGNORECASE | re.MULTILINE)]
+
+
+def project_cells():
+    """Every subcircuit that a bench can instantiate, read from signoff's netlist and the levels above."""
+    from benches import noise_circuit
+    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return noise_circuit.read_subcircuits("\n".join([cells, *levels_above(cells)]))
+
+
 def netlist(header, extra=()):
     """Models, the leaf cells from signoff, the levels above and the bench stimuli."""
     cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    parts = [header, cells]
-    for name in ("bagel_core", "bagel"):
-        parts.append((ROOT / "spice" / f"{name}.spice").read_text())
+    parts = [header, cells, *levels_above(cells)]
     parts.append(BENCH_INCLUDE.read_text())
     parts.extend(extra)
     return "\n".join(parts)

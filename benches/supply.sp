@@ -1,6 +1,5 @@
 BAGEL supply current while receiving
 .include benches/include/bagel_bench.spice
-.include spice/bagel_core.spice
 .include spice/bagel.spice
 
 Vdd vdd 0 {vdd}

@@ -117,7 +117,7 @@ Second review of the plan
      - The core is never assembled as one layout, so the wires that join its blocks (the tail, the IF wires, their coupling to the LO gates) escape DRC, LVS and extraction; a long tail or crossed IF wires would pass every check.
      - high
      - bagel_core is drawn as one cell from the four drawn blocks, and DRC, LVS and extraction run on it; the core benches simulate its extraction (doc/layout.md).
-     - Not built yet: no block is drawn. The rule is in doc/layout.md and the cell is on the pending list.
+     - Closed. bagel_core is drawn (layout/bagel_core.py) and passes DRC and LVS in signoff/bagel_core.toml; every bench of signoff/bagel.toml simulates its extraction. The planted fault crossed_dac_if takes the mirrored DAC's IF pins to the wrong lines, whose wires still never touch, and the core's LVS catches it.
 
 Found while building
 --------------------
@@ -146,6 +146,11 @@ Found while building
      - high
      - Taken up as F1 below.
      - See F1.
+   * - B4
+     - Magic writes one device a finger, so the extracted core holds 495 devices against the schematic's 63. The kit's PSP model gives a finger drawn as its own instance more capacitance than the same finger in a device of ng fingers (M3: 375 against 258 fF from gate to ground), so Magic's netlist reads 0.9 dB less gain at tt than the devices it describes, and every transient evaluates each finger (the gain bench took 24.5 CPU-minutes against 5.3).
+     - medium
+     - layout/merge_fingers.py merges the parallel fingers of the extraction into one device of ng fingers each, junction areas added, and the benches simulate that netlist with all of Magic's wiring capacitors; signoff checks it against the schematic before any bench runs.
+     - tests/test_merge_fingers.py: sixty 5 um fingers make one 300 um device of ng 60, a finger written source first gives its areas to the right side, devices that differ in length, finger width, nets or model stay apart, shorted dummies are left out, wiring capacitors pass unchanged. Gain at tt: 10.50 dB on Magic's netlist, 11.38 dB merged (`signoff sim gain --corner tt`).
 
 Review of the first cut
 -----------------------

@@ -4,10 +4,4 @@ Xgm   rf tail ibias nbias vdd vss bagel_gm
 Xsw   if_p if_n g_p g_n tail vss bagel_switch
 Xload if_p if_n vdd vss bagel_load
 Xdac  if_p if_n d0 d1 d2 d3 d4 d5 done nbias vdd vss bagel_trimdac
-* estimated wire loads until the core is drawn
-* The tail wire is budgeted at 15 fF, so the layout keeps it a few microns long between
-* the cascode drain and the switch sources.
-Cwire_tail tail vss 15f
-Cwire_if_p if_p vss 60f
-Cwire_if_n if_n vss 60f
 .ends bagel_core

@@ -4,7 +4,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from benches import comparator_offset, offset_run, trim
+from benches import comparator_offset, extracted, offset_run, trim
 from benches.comparator_offset import STEPS, ComparatorError
 from measure import MeasureError
 
@@ -163,6 +163,7 @@ def test_missing_reference_fails():
 
 def test_deck_puts_the_top_cell_before_any_bench_device(monkeypatch):
     monkeypatch.setattr(comparator_offset.simulation, "netlist", lambda header: header)
+    monkeypatch.setattr(comparator_offset.simulation, "project_cells", extracted.schematic_cells)
     text = comparator_offset.deck("* header", VDD, (0.85, 0.70))
     lines = text.splitlines()
     assert lines[2].startswith("Xdut ") and lines[2].endswith(" bagel")
@@ -226,3 +227,11 @@ def test_same_draw_without_the_node_fails():
     with pytest.raises(ComparatorError, match="no initial voltage"):
         comparator_offset.same_draw(solution(0.342568, 0.4102).replace("xdut.vcm", "xdut.vxx"),
                                     solution(0.342568, 0.4102))
+
+
+def test_deck_probes_the_reference_and_its_mirror(monkeypatch):
+    monkeypatch.setattr(comparator_offset.simulation, "netlist", lambda header: header)
+    monkeypatch.setattr(comparator_offset.simulation, "project_cells", extracted.schematic_cells)
+    text = comparator_offset.deck("* header", VDD, (0.85,))
+    assert "let reference = (@n.xdut.xcore.xgm.xmref.nsg13_lv_nmos[ids])" in text
+    assert "let mirror = (@n.xdut.xcore.xgm.xmps.nsg13_lv_pmos[ids])" in text

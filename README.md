@@ -2,7 +2,7 @@
 
 BAGEL is a single-balanced active downconversion mixer for a 2.4 GHz direct-conversion receiver, on IHP SG13G2 with sg13_lv devices at 1.2 V. Its switching pair runs in OFF overlap mode: the LO common mode is set by a replica so that at each LO crossing both switches are off, which is meant to close the direct path for the switches' flicker noise to the zero-IF output. At every power-up a 6-bit current-steering DAC, a StrongARM comparator and a SAR controller null the differential IF offset, and the SAR then stops the comparator clock.
 
-Every block is transistors on the kit, and the SAR logic runs in the whole-circuit simulation. Nothing is drawn yet.
+Every block is transistors on the kit, and the SAR logic runs in the whole-circuit simulation. The core (transconductor, switching pair, loads and trim DAC) is drawn from the kit's PCells as one cell, passes DRC and LVS, and every bench simulates its extraction; the LO CM network and the comparator are not drawn, and the benches simulate their schematics.
 
 M3 carries a common-gate cascode, and its reference is cascoded the same way. The tail is kept near 0.12 pF so that a true ON overlap exists for comparison, and the LO bias resistors are about 3 kohm. The OFF-overlap bias holds the smaller switch near 1% of M3 at each crossing of the settled transient at every corner. We found that at 2.44 GHz, with the tail that small, this OFF overlap is louder than a true ON overlap at equal supply current, in the transient gate-transfer check and in the LPTV estimate alike. The switches are off at a crossing only while the tail sits at the transconductor's floor, where M3 and its cascode leave saturation and pass gate noise on. The noise_advantage row and the project's gate_advantage row are therefore unmet and stand in signoff/pending, with three recorded design attempts in doc/design_notes.md.
 
@@ -35,8 +35,8 @@ M3 carries a common-gate cascode, and its reference is cascoded the same way. Th
 | bagel_locm | spice/bagel_locm.spice | LO coupling caps, 3 kohm rhigh bias resistors, CM replica: a switch at 8 um over a 33 kohm floor, fed with 5 uA |
 | bagel_trimdac | spice/bagel_trimdac.spice | six binary-weighted long-channel unit sinks, steering pairs, search-shift unit |
 | bagel_comp | spice/bagel_comp.spice | 7 kohm / 1 pF input RC, StrongARM latch, NAND SR latch |
-| bagel_core | spice/bagel_core.spice | gm, switch, load and DAC, with estimated wire loads |
-| bagel | spice/bagel.spice | core, LO CM network and comparator |
+| bagel_core | spice/bagel_core.spice, layout/bagel_core.py | gm, switch, load and DAC, drawn as one cell |
+| bagel | spice/bagel.spice | core, LO CM network and comparator, with estimated loads on the wires between them |
 | bagel_sar | rtl/bagel_sar.sv | SAR controller: reset synchroniser, code at 100000 from reset, two cycles a bit, gated comparator clock, done |
 
 ## Ports of bagel
@@ -84,6 +84,20 @@ The OFF-versus-ON comparison, both methods side by side (tt, schematic, final wh
 
 OFF overlap is not quieter than the ON reference in either method, and the transient check shows the estimate understating the OFF mode's gate path by about 10 dB. The noise bench also prints, at every corner, the tail's lowest conducting level (0.18 to 0.22 V), the transconductor's impedance there (0.60 to 0.86 kohm, against the 10 kohm that was planned) and the tail capacitance at an OFF crossing (0.42 to 0.46 pF). These, the comparator offset (over its 4 mV budget at every corner, most at ff_hot), the model, the SAR's own benches and flow and every drawn block stand in signoff/pending with their reasons, so the run ends SIGNOFF OPEN.
 
+## Layout
+
+The four core blocks are drawn by one KLayout script each (layout/), which places the kit's PCells and draws the wires by coordinates, and bagel_core places them and draws the wires between them. Each block has a configuration of kind analog (signoff/bagel_CELL.toml) with DRC, LVS, its extraction and one row on the block alone; bagel_core's row is the wiring on its tail. signoff/bagel.toml simulates bagel_core's extraction with each device's fingers merged back into one device (doc/layout.md says why). The GDS files are built, not committed.
+
+| cell | area (um2) | own row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| bagel_switch | 88 | tail capacitance of the pair at an OFF crossing | at most 80 fF | AREA_ROW_SWITCH |
+| bagel_gm | 6114 | rf to tail transconductance at 2.44 GHz | at least 8.22 mS | AREA_ROW_GM |
+| bagel_load | 12822 | IF pole of the load into the baseband input | at least 4 MHz | AREA_ROW_LOAD |
+| bagel_trimdac | 5897 | differential step at mid-scale | 1.56 to 8.8 uA | AREA_ROW_DAC |
+| bagel_core | 34460 | tail wiring | at most 15 fF | 15.47 fF, not met (the same at every corner) | | |
+
+Areas and rows come from `signoff run signoff/bagel_CELL.toml` on the extracted layouts in the final whole run. doc/layout.md has each floor plan, its matching and its picture, and the project's own check of the kit's LU.b and wide-line spacing rules (`make layout_rules`), which reads zero on all five cells.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool that judges every row of the specification from the benches. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the pending list, signoff/pending, which CI prints.
@@ -95,9 +109,9 @@ On a fresh machine with the kit and tools installed:
 | command | what it does |
 |---|---|
 | `make system` | the main job: builds the SAR for co-simulation and runs the system bench at tt (power-up, calibration and a downconverted tone on the worst of 20 mismatch seeds), about 17 minutes on one core |
-| `make check` | the test command: builds everything from source, runs the project's tests, then `signoff run` on each configuration in signoff/ and prints signoff/pending |
+| `make check` | the test command: builds everything from source (the SAR, the drawn cells' GDS and the core's extraction), runs the project's tests and its layout rule check, then `signoff run` on each configuration in signoff/ and prints signoff/pending |
 
-.ci/run installs what the checks need (Debian's packages for a missing ngspice, Icarus Verilog, make or patch, and numpy and pytest from PyPI) and calls `make check`.
+.ci/run installs what the checks need (Debian's packages for a missing ngspice, Icarus Verilog, make or patch, and numpy and pytest from PyPI), checks that signoff, KLayout and the kit are there, and calls `make check`.
 
 Two longer runs stay outside CI, and their tables are committed: `make crossings` runs each block's shortest bench at five crossing corners (doc/crossings.md), and `make clock_delay` runs the system bench at tt and ff_hot with the calibration clock moved by a quarter LO period at a time (doc/clock_delay.md).
 
@@ -125,10 +139,11 @@ That is about 190 CPU-minutes here. The slower machine that CI may also run on t
 |---|---|
 | spice/ | the blocks, one subcircuit a file |
 | rtl/ | the SAR controller, its co-simulation wrapper and its bench |
-| benches/ | the benches: plain decks and command benches, with shared stimuli in benches/include/ |
+| benches/ | the benches: plain decks and command benches, with shared stimuli in benches/include/ and the drawn cells' own benches in benches/blocks/ |
 | lptv/ | the LPTV noise estimator |
 | measure/ | waveform and figure measurements |
-| signoff/ | the sign-off configuration, the project's copy of the locked limits, and the pending list |
+| layout/ | the KLayout script of each drawn cell, the shared drawing steps, the rule check, the finger merge and the picture script |
+| signoff/ | the sign-off configurations (the whole circuit and each drawn cell), the project's copy of the locked limits, and the pending list |
 | doc/ | design notes, design review, layout rules, the crossing and clock-delay tables |
 | crossings/ | the configuration of the crossing corners and the script that tabulates them |
 | tests/ | the project's own tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |

@@ -154,3 +154,33 @@ The system bench prints vcm's change from the first comparator decision to the o
 ## Crossing corners
 
 `make crossings` (doc/crossings.md) ran gain, supply and noise on the typical draw and trim on two mismatch samples at the five crossing corners, on the schematic. Every row held there. The thinnest is conversion gain at ff_hot_low (ff, 85 C, 1.08 V, passives bcs): 8.10 dB against 8 dB, because the low supply leaves the IF and the tail lowest while hot devices give the least gm/Id. The crossing share stays at 0.14 to 1.1%, and the tail figures at the crossings match those of the sign-off corners. The clock-delay run of design review R1 (doc/clock_delay.md) moved the trimmed offset by 0.009 mV at tt and 0.006 mV at ff_hot over 0 to 307 ps.
+
+## Layout
+
+### PCells that draw less than a device
+
+The kit's nmos and pmos PCells draw source and drain strips but no gate contact, so every script joins its gates with a poly bar beyond the active area and contacts it at least 0.14 um from Activ. ptap1's w is its x extent; our first switch tie, drawn with w and l exchanged, ran up through the pair and shorted the tail to the substrate. The PMOS dummies' gate contacts in bagel_gm sat 0.6 um from the ntap (Cnt.e, Cnt.f, M1.b); the taps moved to 1.2 um. A PCell mirrored about its origin has its active below that origin, and XMREF's gate bar landed on the active until the script measured from the active's far edge.
+
+### Cut arrays
+
+Canvas.via fills its whole box with cuts. Over 3 by 2 um boxes that gave Via2 to Via4 arrays of more than three by three cuts, which need a wider cut space (V2.b1 to V4.b1, 712 markers in bagel_load), and a TopMetal1 landing needs its TopVia1 0.42 um inside. bagel_load and bagel_gm now put their cuts in a narrow band or a small centred array. In bagel_core a strap that lands on the pair's if_n drain straps took a cut array of its own over theirs (V2.a, V2.b); it now takes none, since the straps' own cuts join the line.
+
+### Minimum areas and notches
+
+Square 0.31 um via pads have 0.096 um2 on their middle metals, under Metal2's 0.144 um2 (M2.d, M3.d in the DAC and the pair); the pads are now 0.31 by 0.49 um. A Metal1 bridge that stopped 0.05 um short of a tie, and two butted tie columns, left notches (M1.b); the straps now run into the tie and the DAC has one tie column a side with the row strips joined on Metal1.
+
+### LVS of the DAC's nbias
+
+The DAC's first extraction had 57 devices against 35 and nbias missing 14 gates, and its step bench read nearly zero: each row's nbias line reached the Metal3 trunk through a via, but the trunk was drawn only from the bottom pin. The script now spans the trunk over every row's via.
+
+### The core's schematic held its wire estimates
+
+LVS of bagel_core refused the schematic while it still carried the estimated wire loads, which are ideal capacitors. They left the core when it was drawn; the estimates on nets outside it (LO gates, IF to the comparator, nbias to the LO CM feed) are in bagel.
+
+### Tail wiring over its budget
+
+The first core extraction put 16.6 fF of wiring on the tail against the 15 fF that the schematic had carried. The pair's drain straps ran the whole finger length on Metal2 beside the source strips; taking them from the strips' top ends only brought it to 15.47 fF. Sharing one channel for g_p and g_n, to shorten the source strips, saved 0.1 fF and brought the gate lines within 0.05 um of the transconductor's top edge; raising the cascode's tail bar 0.6 um clear of its source strips lengthened the drain strips and read 15.59 fF. Both were undone. What is left is the strips' own coupling (6.0 fF between the cascode's drain and source strips), so the row is on the pending list with its figure.
+
+### One instance a finger
+
+Magic writes one device a finger: the core came out as 495 devices against 63 in the schematic, and the gain bench at tt took 24.5 CPU-minutes against 5.3 with the fingers merged back into one device each (layout/merge_fingers.py, doc/layout.md). The two netlists also disagree: 10.50 dB of conversion gain at tt on Magic's netlist against 11.38 dB on the merged one (`signoff sim gain --corner tt`, same layout), with the same IF pole (9.66 and 9.64 MHz). The kit's PSP model gives a finger drawn as its own instance more capacitance than the same finger inside a device of ng fingers: at 0.6 V of gate and 0.3 V of drain voltage (scratch AC run, tt), 60 instances of 5 um read 375 fF from gate to ground and 185 fF from gate to drain, against 258 fF and 123 fF for one 300 um device of ng 60, while their drain currents agree to six digits. The schematic describes each device by its finger count, as the model expects, so the benches simulate the merged netlist, with every wiring capacitor of Magic's. The kit's threshold and mobility mismatch scale with each instance's area, so the merge keeps the mismatch spread.
