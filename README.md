@@ -90,10 +90,10 @@ The four core blocks are drawn by one KLayout script each (layout/), which place
 
 | cell | area (um2) | own row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| bagel_switch | 88 | tail capacitance of the pair at an OFF crossing | at most 80 fF | AREA_ROW_SWITCH |
-| bagel_gm | 6114 | rf to tail transconductance at 2.44 GHz | at least 8.22 mS | AREA_ROW_GM |
-| bagel_load | 12822 | IF pole of the load into the baseband input | at least 4 MHz | AREA_ROW_LOAD |
-| bagel_trimdac | 5897 | differential step at mid-scale | 1.56 to 8.8 uA | AREA_ROW_DAC |
+| bagel_switch | 98 | tail capacitance of the pair at an OFF crossing | at most 80 fF | 37.17 fF | 37.32 fF | 37.83 fF |
+| bagel_gm | 6066 | rf to tail transconductance at 2.44 GHz | at least 8.22 mS | 14.07 mS | 15.36 mS | 14.31 mS |
+| bagel_load | 12822 | IF pole of the load into the baseband input | at least 4 MHz | 9.88 MHz | 8.29 MHz | 11.96 MHz |
+| bagel_trimdac | 5897 | differential step at mid-scale | 1.56 to 8.8 uA | 2.273 uA | 2.276 uA | 2.276 uA |
 | bagel_core | 34460 | tail wiring | at most 15 fF | 15.47 fF, not met (the same at every corner) | | |
 
 Areas and rows come from `signoff run signoff/bagel_CELL.toml` on the extracted layouts in the final whole run. doc/layout.md has each floor plan, its matching and its picture, and the project's own check of the kit's LU.b and wide-line spacing rules (`make layout_rules`), which reads zero on all five cells.

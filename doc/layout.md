@@ -8,8 +8,8 @@ The drawn core is bagel_gm, bagel_switch, bagel_load and bagel_trimdac, each pla
 
 | cell | area (um2) | floor plan |
 |---|---|---|
-| bagel_switch | 88 | M1 (A) and M2 (B) as two-finger units in A B B A order, neighbours sharing their source strips, a shorted dummy and a substrate tie at each end |
-| bagel_gm | 6114 | M3 (60 fingers) with the cascode XMC (16 fingers) right above it, XMB as M3's first finger and XMBC beside XMC; the PMOS mirror interleaved in one NWell, XMREF, the copy pair and XMV below it; XCC (51 um) and XCV (20 um) under the transistors |
+| bagel_switch | 98 | M1 (A) and M2 (B) as two-finger units in A B B A order, neighbours sharing their source strips, a shorted dummy and a substrate tie at each end |
+| bagel_gm | 6066 | M3 (60 fingers) with the cascode XMC (16 fingers) right above it, XMB as M3's first finger and XMBC beside XMC; the PMOS mirror interleaved in one NWell, XMREF, the copy pair and XMV below it; XCC (51 um) and XCV (20 um) under the transistors |
 | bagel_load | 12822 | the two rppd loads as 4 um segments in D A B B A D order, the two 66 um cmim halves on either side |
 | bagel_trimdac | 5897 | 8 rows of unit slots in a pattern that maps onto itself under a half turn, so bits 1 to 5 share the array's centre; bit 0 and the search-shift unit sit half a slot either side of it; dummy units round the edge; switches and inverters in rows above |
 | bagel_core | 34460 | the four blocks and the wires between them |
