@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF_CONFIGS := $(wildcard signoff/bagel*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all rtl setup test check system signoff clean layout layout_rules extracted
+.PHONY: all rtl setup test check system signoff clean layout layout_rules extracted plots
 
 all: rtl layout extracted
 
@@ -25,6 +25,11 @@ extracted: build/extracted/bagel_core.merged.spice
 build/extracted/bagel_core.merged.spice: build/gds/bagel_core.gds layout/merge_fingers.py spice/bagel_core.spice
 	signoff extract signoff/bagel_core.toml bagel_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/bagel_core.spice $@
+
+# the datasheet's plots from the last whole run; matplotlib only draws them, outside CI
+plots:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
+	$(PYTHON) doc/plots.py build/signoff/bagel/spec doc
 
 # the kit's LU.b and wide-line spacing rules, by the project's own script
 layout_rules: layout

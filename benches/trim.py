@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
-from benches import comparator_offset, offset_run, simulation  # noqa: E402
+from benches import comparator_offset, model_run, offset_run, simulation  # noqa: E402
 
 # code 31.5 is the DAC's differential centre once done is high
 CODES = (32, 31, 0, 63)
@@ -74,7 +74,21 @@ def main():
               f"{threshold * 1e3:.4f} mV, bracket {width * 1e6:.1f} uV")
     print(f"comparator_offset_mv = {abs(results[0][0]) * 1e3:.4f}")
     print(f"comparator_offset_end_mv = {abs(results[1][0]) * 1e3:.4f}")
-    print(f"nbias_current_ua = {reference * 1e6:.4f}")
+    print(f"nbias_current_ua = {reference * 1e6:.4f}", flush=True)
+
+    # model: bagel_sar trims bagel_model with this sample's offset, step and comparator threshold
+    _, pole, _ = model_run.if_impedance(header, run["vdd"], run["folder"])
+    trimmed = model_run.trim(offset, step, results[0][0], pole, run["folder"], "model_trim")
+    print(f"# model: IF pole {pole / 1e6:.3f} MHz, code {trimmed.code}, "
+          f"done {trimmed.time_ns} ns after reset release")
+    print(f"model_trimmed_offset_mv = {abs(trimmed.if_v) * 1e3:.4f}")
+
+    # search residual at a quarter and three quarters of an LSB, comparator offset zero
+    cases = model_run.search_cases(step, pole, run["folder"])
+    for planted, residual, result in cases:
+        print(f"# model search from {planted / step:+.2f} LSB: code {result.code}, residual {residual:.4f} LSB")
+    worst = model_run.worst_residual(residual for _, residual, _ in cases)
+    print(f"model_search_residual_lsb = {worst:.4f}")
 
 
 if __name__ == "__main__":

@@ -18,13 +18,13 @@ Review of the plan
    * - R1
      - The IF carries a few mV of differential LO ripple, and 2.44 GHz is 244 times the 10 MHz clock, so every decision samples the same LO phase and the ripple becomes a fixed comparator offset.
      - high
-     - An RC on each comparator input (rppd of 7 kohm, cmim of 1 pF); input pair of 24 um2 a side.
+     - An RC on each comparator input (rppd of 7 kohm, cmim of 1 pF); input pair of 24 um2 a side, 48 um2 since the comparator offset's three attempts.
      - The trim bench prints ripple_mv at the comparator's filtered inputs: 0.030 to 0.042 mV over the 20 seeds at tt (``signoff sim trim --corner tt``, quarter-size replica). The clock-delay run (calibration clock moved by 0, 102, 205 and 307 ps at tt and ff_hot) is not written yet and is on the pending list.
    * - R2
      - A plain binary search keeps the largest code whose residual is still positive, so the residual lies between 0 and one LSB.
      - medium
      - A search-shift unit on if_n moves the levels by half an LSB during the search and is steered to vdd at done (see the changed plan below).
-     - The system bench's trimmed offset covers the transistors at each corner. The model case with offsets at a quarter and three quarters of an LSB in both signs needs the model, which is not written yet (pending).
+     - The system bench's trimmed offset covers the transistors at each corner. The trim bench runs the SAR against the model from offsets at a quarter and three quarters of an LSB in both signs, with each sample's DAC step, and the project row model_search_residual holds the worst residual to half an LSB; sar_bench runs the same four cases among its 438 and checks every final residual inside the range against half a step.
    * - R3
      - A .op at a frozen crossing has no tail capacitance, so M3 drops into triode and the frozen average current is about half the real one.
      - high
@@ -79,7 +79,7 @@ The changed plan replaced the fixed half-unit sink by a search-shift unit, gave 
      - The plan does not fix the conventions that decide the search shift's side: which node a set bit steers to, the comparator's polarity and the SAR's keep rule. With the opposite conventions the shift would double the residual to 1.5 LSB while every row still passed.
      - medium
      - The conventions are written down: a higher code lowers if_p - if_n, the comparator output is high when if_p is above if_n, and the SAR keeps a bit when it is high, so the search ends with the shifted residual between 0 and +1 LSB; the shift therefore raises if_p - if_n by half an LSB (a unit on if_n) and the final residual is within half an LSB.
-     - The SAR co-simulation test (tests/test_sar.py) checks the keep rule against a stand-in comparator with offsets of +10 and -10 mV. The system bench's trimmed offset covers the whole. A sweep of the offset across one LSB needs the model (pending).
+     - The SAR co-simulation test (tests/test_sar.py) checks the keep rule against a stand-in comparator with offsets of +10 and -10 mV. The system bench's trimmed offset covers the whole. sar_bench sweeps the offset across every code boundary, a quarter and three quarters of a step past each, with comparator offsets of both signs, and checks the final residual and code against a reference search.
    * - C3
      - The CPU table under-counts the system and trim benches and leaves out the drawn core cell.
      - medium

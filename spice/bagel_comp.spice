@@ -7,17 +7,17 @@ XCFP fp vss cap_cmim w=26u l=26u                                ; 1 pF, LO rippl
 XCFN fn vss cap_cmim w=26u l=26u                                ; equal to XCFP
 * StrongARM latch, evaluates while clk is high
 XMT  tail clk vss vss sg13_lv_nmos w=1u l=1u ng=1               ; tail, limits current so the pair integrates at high gm/Id
-XM1  xp fp tail vss sg13_lv_nmos w=24u l=1u ng=4                ; input pair, 24 um2 against the 3.9 mV um Vth mismatch
-XM2  xn fn tail vss sg13_lv_nmos w=24u l=1u ng=4                ; equal to XM1
-XM3  op on xp vss sg13_lv_nmos w=4u l=1u ng=1                   ; NMOS latch pair, 4 um2
-XM4  on op xn vss sg13_lv_nmos w=4u l=1u ng=1                   ; equal to XM3
-XM5  op on vdd vdd sg13_lv_pmos w=2u l=1u ng=1                  ; PMOS latch pair, 2 um2
-XM6  on op vdd vdd sg13_lv_pmos w=2u l=1u ng=1                  ; equal to XM5
+XM1  xp fp tail vss sg13_lv_nmos w=48u l=1u ng=8                ; input pair, 48 um2 against the 3.9 mV um Vth mismatch
+XM2  xn fn tail vss sg13_lv_nmos w=48u l=1u ng=8                ; equal to XM1
+XM3  op on xp vss sg13_lv_nmos w=16u l=1u ng=2                  ; NMOS latch pair, 16 um2, so it adds a fraction of the input pair's offset
+XM4  on op xn vss sg13_lv_nmos w=16u l=1u ng=2                  ; equal to XM3
+XM5  op on vdd vdd sg13_lv_pmos w=8u l=1u ng=2                  ; PMOS latch pair, 8 um2
+XM6  on op vdd vdd sg13_lv_pmos w=8u l=1u ng=2                  ; equal to XM5
 * precharge while clk is low
-XMP1 op clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1              ; output reset
-XMP2 on clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1              ; output reset
-XMP3 xp clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1              ; input pair drain reset, clears memory
-XMP4 xn clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1              ; input pair drain reset, clears memory
+XMP1 op clk vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1              ; output reset, 0.5 um2 so its turn-off matches its twin's
+XMP2 on clk vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1              ; equal to XMP1
+XMP3 xp clk vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1              ; input pair drain reset, clears memory
+XMP4 xn clk vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1              ; equal to XMP3
 * output buffers
 * The same inverter loads op and on in the same state at every clock edge. Driving the
 * NAND gates directly made the load depend on the held decision, which favoured it.

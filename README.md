@@ -113,7 +113,7 @@ On a fresh machine with the kit and tools installed:
 | `make system` | the main job: builds the SAR for co-simulation and runs the system bench at tt (power-up, calibration and a downconverted tone on the worst of 20 mismatch seeds), about 17 minutes on one core |
 | `make check` | the test command: builds everything from source (the SAR, the drawn cells' GDS and the core's extraction), runs the project's tests and its layout rule check, then `signoff run` on each configuration in signoff/ and prints signoff/pending |
 
-.ci/run installs what the checks need (Debian's packages for a missing ngspice, Icarus Verilog, make or patch, and numpy and pytest from PyPI), checks that signoff, KLayout and the kit are there, and calls `make check`.
+.ci/run installs what the checks need (Debian's packages for a missing ngspice, Icarus Verilog, make or patch, and numpy and pytest from PyPI), checks that signoff, KLayout, the kit and the OpenROAD flow are there, and calls `make check`.
 
 Two longer runs stay outside CI, and their tables are committed: `make crossings` runs each block's shortest bench at five crossing corners (doc/crossings.md), and `make clock_delay` runs the system bench at tt and ff_hot with the calibration clock moved by a quarter LO period at a time (doc/clock_delay.md).
 
@@ -144,6 +144,8 @@ The extraction that the benches simulate has its fingers merged (doc/layout.md);
 | rtl/ | the SAR controller, its co-simulation wrapper and its bench |
 | benches/ | the benches: plain decks and command benches, with shared stimuli in benches/include/ and the drawn cells' own benches in benches/blocks/ |
 | lptv/ | the LPTV noise estimator |
+| model/ | the real-number model bagel_model and its tone and trim benches in Icarus |
+| flow/ | the SAR's OpenROAD flow: configuration, SDC, hooks and the script that runs it |
 | measure/ | waveform and figure measurements |
 | layout/ | the KLayout script of each drawn cell, the shared drawing steps, the rule check, the finger merge and the picture script |
 | signoff/ | the sign-off configurations (the whole circuit and each drawn cell), the project's copy of the locked limits, and the pending list |
