@@ -38,6 +38,7 @@ M3 carries a common-gate cascode, and its reference is cascoded the same way. Th
 | bagel_core | spice/bagel_core.spice, layout/bagel_core.py | gm, switch, load and DAC, drawn as one cell |
 | bagel | spice/bagel.spice | core, LO CM network and comparator, with estimated loads on the wires between them |
 | bagel_sar | rtl/bagel_sar.sv | SAR controller: reset synchroniser, code at 100000 from reset, two cycles a bit, gated comparator clock, done |
+| bagel_model | model/bagel_model.sv | real-number model at the IF: gain, one IF pole, offset, DAC step, search shift and comparator offset, with its parameters from each corner's block runs |
 
 ## Ports of bagel
 
@@ -55,26 +56,32 @@ M3 carries a common-gate cascode, and its reference is cascoded the same way. Th
 
 ## Results
 
-Figures from the whole run of .ci/run on a clean clone after the core was drawn (`signoff run signoff/bagel.toml`, commit "Block rows and areas in the README and the layout notes"). Every figure is tagged by what it simulates: "extracted" is the drawn core's extraction (Magic's capacitances, fingers merged, doc/layout.md) with the LO CM network and the comparator from their schematics, which is what every bench of signoff/bagel.toml now runs; "schematic" is the last whole run before the core was drawn, kept for comparison. Rows that take mismatch give the worst of 20 seeds.
+Figures from the final whole run of .ci/run on a clean clone (`signoff run signoff/bagel.toml`, commit "Real-number model with its gain and trim benches, ..."). Every figure is tagged by what it simulates: "extracted" is the drawn core's extraction (Magic's capacitances, fingers merged, doc/layout.md) with the LO CM network and the comparator from their schematics, which is what every analog bench of signoff/bagel.toml runs; "schematic" is the last whole run before the core was drawn, kept for comparison; "model" is the real-number model with its parameters from the same corner's runs; "RTL" and "flow" are the SAR in Icarus and through OpenROAD. Rows that take mismatch give the worst of 20 seeds. doc/datasheet.md has the same figures with their margins and plots.
 
 | row | limit | tt | ss_cold | ff_hot | tag | bench |
 |---|---|---|---|---|---|---|
 | main_function_tt, main_function (system.cg_db) | at least 8 dB | 12.18 dB | 14.13 dB | 9.75 dB | extracted | system |
-| trimmed_offset | at most 10 mV | 2.26 mV | 1.81 mV | 3.17 mV | extracted | system |
+| trimmed_offset | at most 10 mV | 1.08 mV | 0.76 mV | 1.99 mV | extracted | system |
 | calibration_time | at most 2 us | 1.45 us | 1.45 us | 1.45 us | extracted | system |
 | trimmed_offset_planted_pos, _neg (own rows) | at most 10 mV | 0.46 and 0.25 mV | | | extracted | system_offset |
 | conversion_gain | at least 8 dB | 11.38 dB | 14.23 dB | 9.05 dB | extracted | gain |
 | conversion_gain | at least 8 dB | 11.01 dB | 13.85 dB | 8.73 dB | schematic | gain |
-| if_bandwidth | at least 4 MHz | 9.64 MHz | 8.21 MHz | 11.76 MHz | extracted | gain |
+| if_bandwidth | at least 4 MHz | 9.62 MHz | 8.20 MHz | 11.73 MHz | extracted | gain |
 | supply_current | at most 2.6 mA | 1.130 mA | | | extracted | supply |
 | nf_dsb (LPTV estimate) | at most 22 dB | 6.28 dB | 4.82 dB | 7.67 dB | extracted | noise |
 | nf_dsb (LPTV estimate) | at most 22 dB | 6.43 dB | 4.97 dB | 7.79 dB | schematic | noise |
-| pretrim_offset | reported | 0.24 to 3.53 mV | 0.25 to 3.01 mV | 0.05 to 3.48 mV | extracted | trim |
+| pretrim_offset | reported | 3.53 mV worst | 3.01 mV worst | 3.48 mV worst | extracted | trim |
 | trim_range | at least 0 mV | 35.5 mV least | 37.7 mV least | 33.7 mV least | extracted | trim |
-| comparator_offset (own row) | at most 4 mV | 4.37 mV, not met | 4.03 mV, not met | 5.20 mV, not met | extracted | trim |
-| comparator_offset_end (own row) | at most 4 mV | 4.37 mV, not met | 4.02 mV, not met | 5.10 mV, not met | extracted | trim |
+| model_trimmed_offset | at most 10 mV | 4.18 mV | 2.83 mV | 3.61 mV | model | trim |
+| model_search_residual (own row) | at most 0.5 LSB | 0.25 LSB | 0.25 LSB | 0.25 LSB | model | trim |
+| model_gain_agreement | at most 1 dB | 0.175 dB | 0.017 dB | 0.096 dB | model against extracted | model_gain |
+| comparator_offset (own row) | at most 4 mV | 3.78 mV | 3.44 mV | 4.22 mV, not met | extracted | trim |
+| comparator_offset_end (own row) | at most 4 mV | 3.73 mV | 3.44 mV | 4.12 mV, not met | extracted | trim |
 | nbias_reference (own row) | 18 to 22 uA | 20.39 uA | 19.66 uA | 20.94 uA | extracted | trim |
 | iip2 (stretch) | at least 30 dBm | 34.53 dBm | | | extracted | iip2 |
+| sar_bench | 0 failures | 0 of 438 cases | | | RTL | sar_bench |
+| sar_reset | 0 unknown outputs | 0 in 149 samples | | | RTL | sar_reset |
+| sar_route, sar_setup_slack, sar_hold_slack | 0 violations, slack at least 0 | 0 violations, 8.957 ns setup, 0.125 ns hold, worst of slow and fast | | | flow | sar_flow |
 
 The OFF-versus-ON comparison, both methods side by side (tt, extracted, same run). Both modes are judged at the crossing instants of the settled transient: the smaller switch carries 0.50% of M3 in OFF mode and 30.8% in the ON reference (vcm 1.239 V from the bench, ibias 17.43 uA for equal supply current).
 
@@ -84,7 +91,7 @@ The OFF-versus-ON comparison, both methods side by side (tt, extracted, same run
 | gate-to-IF transfer, 1 mV tones at 1 and 2 MHz (transient check) | 0.708 V/V | 0.317 V/V | -6.98 dB (gate_advantage, own row) | at least 1 dB | gate_transfer |
 | gate-to-IF transfer from the frozen phases | 0.210 V/V | 0.193 V/V | | | gate_transfer |
 
-On the schematic the same comparison read -0.08 dB and -8.55 dB. OFF overlap is not quieter than the ON reference in either method, and the transient check shows the estimate understating the OFF mode's gate path by about 10 dB. The noise bench also prints, at every corner, the tail's lowest conducting level (0.17 to 0.22 V), the transconductor's impedance there (0.59 to 0.85 kohm, against the 10 kohm that was planned) and the tail capacitance at an OFF crossing (0.39 to 0.42 pF). These, the comparator offset (over its 4 mV budget at every corner, most at ff_hot), the core's tail wiring, the model and the SAR's own benches and flow stand in signoff/pending with their reasons, so the run ends SIGNOFF OPEN.
+On the schematic the same comparison read -0.08 dB and -8.55 dB. OFF overlap is not quieter than the ON reference in either method, and the transient check shows the estimate understating the OFF mode's gate path by about 10 dB. The noise bench also prints, at every corner, the tail's lowest conducting level (0.17 to 0.22 V), the transconductor's impedance there (0.59 to 0.85 kohm, against the 10 kohm that was planned) and the tail capacitance at an OFF crossing (0.39 to 0.42 pF). These, the comparator offset (over its 4 mV budget at ff_hot on one seed), the vcm drift during calibration at ss_cold, the core's tail wiring and the CPU budget stand in signoff/pending with their reasons, so the run ends SIGNOFF OPEN.
 
 ## Layout
 
@@ -119,22 +126,25 @@ Two longer runs stay outside CI, and their tables are committed: `make crossings
 
 ## CPU time
 
-The whole run of .ci/run on a clean clone after the core was drawn took 34.3 minutes of wall time on 8 cores and 213 single-thread CPU-minutes (user time), 32 minutes of it in the spec check of signoff/bagel.toml; building the GDS and the extraction, the tests, the layout rule check and the five drawn cells' configurations took the other two. That is over the 30 minutes that CI allows on 8 cores: the system bench is the longest chain, since each corner is one job that runs its 20-seed offset search and then the calibration transient with the SAR, and the 60 trim samples and the noise benches fill the other cores meanwhile. signoff does not report CPU time by bench, so the table gives single-bench runs (`signoff sim signoff/bagel.toml BENCH --corner CORNER -j 1`) on this machine while other runs shared it, on the extracted core where the row says so and on the schematic before it was drawn otherwise.
+The final whole run of .ci/run on a clean clone took 41.1 minutes of wall time on 8 cores and 248 single-thread CPU-minutes (user time), 34 minutes of it in the spec check of signoff/bagel.toml and 4 in its planted faults, which rerun the gain bench at every corner; building the GDS and the extraction, the tests, the layout rule check and the five drawn cells' configurations took the rest. That is over the 30 minutes that CI allows on 8 cores: the system bench is the longest chain, since each corner is one job that runs its 20-seed offset search and then the calibration transient with the SAR, while the 60 trim samples and the noise benches fill the other cores. signoff does not report CPU time by bench, so the table gives single-bench runs (`signoff sim signoff/bagel.toml BENCH --corner CORNER -j 1`) on this machine while other runs shared it, on the extracted core where the row says so and on the schematic before it was drawn otherwise.
 
 | bench | runs | CPU-minutes |
 |---|---|---|
 | system | 3 corners, each 20 offset runs then 2.5 us with the SAR | about 50 on the schematic (16 to 17 a corner, 7.5 to 10 of it the seed search) |
-| trim | 60 samples and 3 typical draws | about 1.5 a sample on the extracted core (90 in all), about 58 on the schematic |
+| trim | 60 samples and 3 typical draws | about 1.5 a sample on the extracted core (90 in all), the model's part about a second of it |
 | noise_modes | tt, two modes, ON search | 16 on the schematic |
 | noise | 3 corners | 6.3 at tt on the extracted core; 16 for three corners on the schematic |
 | iip2 | tt, seed search and two tone pairs | about 15 on the schematic |
 | gain | 3 corners | 5.3 at tt and 5.4 at ff_hot on the extracted core |
 | gate_transfer | tt, two modes, ON search | 14.3 on the extracted core |
 | system_offset | tt, two planted offsets | 12 on the schematic |
+| model_gain | 3 corners, block runs and one transistor tone each | 9.2 on the extracted core |
 | supply | tt | 1 |
+| sar_bench, sar_reset, sar_flow | one run each | under 1 together (the flow about 0.9) |
 | the drawn cells' configurations | DRC, LVS, extraction and one row each, the core's two planted faults | under 1 together |
+| planted faults of signoff/bagel.toml | gain at 3 corners, sar_bench once | about 16 |
 
-The extraction that the benches simulate has its fingers merged (doc/layout.md); on Magic's own netlist, with one device a finger, the gain bench at tt took 24.5 CPU-minutes. The slower machine that CI may also run on took 1.7 times as long per bench in the first cut, so a whole run there would need about 360 CPU-minutes, which does not fit a 2-core machine's two hours; this is on the pending list as ci_cpu_budget.
+The extraction that the benches simulate has its fingers merged (doc/layout.md); on Magic's own netlist, with one device a finger, the gain bench at tt took 24.5 CPU-minutes. The slower machine that CI may also run on took 1.7 times as long per bench in the first cut, so a whole run there would need about 420 CPU-minutes, which does not fit a 2-core machine's two hours; this is on the pending list as ci_cpu_budget.
 
 ## Layout of the project
 

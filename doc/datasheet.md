@@ -55,12 +55,83 @@ bagel_sar: clk (10 MHz), rst_n (asynchronous, active low, released through a two
 
 ## Performance
 
-FIGURES
+All figures come from the final whole run of .ci/run on a clean clone (`signoff run signoff/bagel.toml` and the cells' configurations). Tags: **extracted** is the drawn core's extraction (Magic's capacitances, each device's fingers merged) with the LO CM network and the comparator from their schematics; **model** is the real-number model bagel_model with its parameters from the same corner's runs; **RTL** is bagel_sar in Icarus and **flow** the stock sg13g2_stdcell OpenROAD flow. Mismatch rows give the worst of 20 seeds a corner. The margin is the worst corner's distance from the limit.
+
+| figure | limit | tt | ss_cold | ff_hot | margin | tag |
+|---|---|---|---|---|---|---|
+| DSB noise figure at 100 kHz (LPTV estimate) | at most 22 dB | 6.28 dB | 4.82 dB | 7.67 dB | 14.3 dB | extracted |
+| conversion gain into 2 pF | at least 8 dB | 11.38 dB | 14.23 dB | 9.05 dB | 1.05 dB | extracted |
+| IF -3 dB bandwidth | at least 4 MHz | 9.62 MHz | 8.20 MHz | 11.73 MHz | 4.20 MHz | extracted |
+| supply current while receiving | at most 2.6 mA | 1.130 mA | | | 1.47 mA | extracted |
+| main function: trim, then a tone through the trimmed path | at least 8 dB | 12.18 dB | 14.13 dB | 9.75 dB | 1.75 dB | extracted |
+| IF offset after trim, comparator included (system) | at most 10 mV | 1.08 mV | 0.76 mV | 1.99 mV | 8.0 mV | extracted |
+| calibration time from reset release | at most 2 us | 1.45 us | 1.45 us | 1.45 us | 0.55 us | extracted |
+| planted +30 and -30 mV offsets after trim (own rows) | at most 10 mV | 0.46 and 0.25 mV | | | 9.5 mV | extracted |
+| pre-trim IF offset | reported | 3.53 mV | 3.01 mV | 3.48 mV | | extracted |
+| trim reach beyond the pre-trim offset | at least 0 mV | 35.5 mV | 37.7 mV | 33.7 mV | 33.7 mV | extracted |
+| comparator offset inside the top cell (own row) | at most 4 mV | 3.78 mV | 3.44 mV | 4.22 mV | -0.22 mV, not met | extracted |
+| the same at the lowest IF node (own row) | at most 4 mV | 3.73 mV | 3.44 mV | 4.12 mV | -0.12 mV, not met | extracted |
+| nbias reference current (own row) | 18 to 22 uA | 20.39 uA | 19.66 uA | 20.94 uA | 1.06 uA | extracted |
+| IF offset after the model's trim | at most 10 mV | 4.18 mV | 2.83 mV | 3.61 mV | 5.8 mV | model |
+| residual from offsets at 1/4 and 3/4 LSB (own row) | at most 0.5 LSB | 0.25 LSB | 0.25 LSB | 0.25 LSB | 0.25 LSB | model |
+| model gain less transistor gain at 1 MHz | at most 1 dB | 0.175 dB | 0.017 dB | 0.096 dB | 0.825 dB | model against extracted |
+| OFF-versus-ON noise advantage (estimate) | at least 1 dB | +0.11 dB | | | -0.89 dB, not met | extracted |
+| OFF-versus-ON noise advantage, stretch | at least 3 dB | +0.11 dB | | | not met | extracted |
+| gate-to-IF advantage, transient check (own row) | at least 1 dB | -6.99 dB | | | -7.99 dB, not met | extracted |
+| IIP2, two tones, worst seed (stretch) | at least 30 dBm | 34.53 dBm | | | 4.5 dB | extracted |
+| SAR bench failures | 0 | 0 of 438 cases | | | | RTL |
+| outputs X or Z after reset | 0 | 0 in 149 samples | | | | RTL |
+| route violations, setup and hold slack at 10 MHz, slow and fast, 5% derate | 0, at least 0 ns | 0, 8.957 ns, 0.125 ns | | | 0.125 ns | flow |
+
+The model's parameters at each corner (model_gain, extracted block runs):
+
+| corner | gm (mS) | switching loss | R_L (ohm) | C_IF, differential (pF) | IF pole (MHz) | model gain (dB) | transistor gain (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 14.90 | 0.722 | 535.2 | 14.90 | 9.98 | 11.23 | 11.41 |
+| ss_cold | 16.58 | 0.842 | 585.5 | 16.29 | 8.34 | 14.26 | 14.27 |
+| ff_hot | 13.62 | 0.663 | 491.3 | 13.52 | 11.99 | 8.99 | 9.08 |
+
+The drawn cells (signoff/bagel_CELL.toml, extracted):
+
+| cell | area (um2) | own row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| bagel_switch | 98 | tail capacitance at an OFF crossing, at most 80 fF | 37.2 fF | 37.3 fF | 37.8 fF |
+| bagel_gm | 6066 | rf to tail transconductance, at least 8.22 mS | 14.07 mS | 15.36 mS | 14.31 mS |
+| bagel_load | 12822 | IF pole into 2 pF, at least 4 MHz | 9.88 MHz | 8.29 MHz | 11.96 MHz |
+| bagel_trimdac | 5897 | step at mid-scale, 1.56 to 8.8 uA | 2.273 uA | 2.276 uA | 2.276 uA |
+| bagel_core | 34460 | tail wiring, at most 15 fF | 15.47 fF, not met | | |
 
 ## Plots
 
-PLOTS
+![Conversion gain against IF frequency](datasheet_gain.png)
+
+Conversion gain against IF frequency at the three corners, from the gain bench's nine tones (extracted).
+
+![Output noise in OFF and ON mode](datasheet_noise.png)
+
+Left: output noise density of the LPTV estimate from 64 frozen LO phases, OFF overlap and the ON reference at equal supply current (tt, extracted). The estimate cannot see the gate noise that the tail capacitance carries at 2.44 GHz, so the right-hand panel gives the transient check beside it: the transfer of a small tone in series with each switch gate to the IF, in a transient with the LO running, against the same transfer from the frozen phases. In the transient, OFF overlap passes 0.708 V/V of the gate to the IF and the ON reference 0.317 V/V; the frozen phases read 0.210 and 0.193 V/V.
+
+![Calibration transient](datasheet_calibration.png)
+
+The calibration on the worst of 20 seeds at tt: the trim code from reset release to done at 1.45 us, and the IF difference, which carries the LO ripple and, after 1.9 us, the downconverted test tone (system bench, extracted core with the SAR in Icarus).
+
+![IF offset over the seeds](datasheet_offset.png)
+
+Pre-trim IF offset and the model's trimmed offset for each of the 20 seeds at each corner (trim bench). The trimmed offset is set by the comparator offset and half an LSB, so seeds with a small pre-trim offset can end larger.
+
+![bagel_core](layout_bagel_core.png)
+
+The drawn core: the transconductor (lower left), the switching pair on its tail, the trim DAC mirrored to its right and the load above (doc/layout.md).
+
+`make plots` draws the four plots from the last whole run (doc/plots.py).
 
 ## Pending
 
-PENDING
+These stand in signoff/pending with their figures and reasons:
+
+- The OFF-versus-ON noise advantage (+0.11 dB against 1 dB, and the 3 dB stretch) and the transient gate advantage (-6.99 dB against 1 dB): with the tail small enough to follow the gates, the switches are off at a crossing only while the tail sits at the transconductor's floor, where M3 and its cascode leave saturation and pass gate noise on. Three recorded attempts did not change that (doc/design_notes.md).
+- The transconductor's impedance at the tail's lowest conducting level (0.59 to 0.85 kohm against 10 kohm) and the tail capacitance at an OFF crossing (0.39 to 0.42 pF against about 0.12 pF), for the same reason.
+- The comparator offset at ff_hot on one seed (4.22 mV against the 4 mV of the offset budget), after three recorded attempts; the trimmed offset holds at every corner.
+- The core's tail wiring (15.47 fF against 15 fF), after three recorded attempts.
+- vcm's drift during calibration at ss_cold (29 mV), whose cause is not found.
+- The CPU time of a whole run (248 CPU-minutes, 41 minutes on 8 cores) against its budget.
