@@ -91,7 +91,7 @@ The OFF-versus-ON comparison, both methods side by side (tt, extracted, same run
 | gate-to-IF transfer, 1 mV tones at 1 and 2 MHz (transient check) | 0.708 V/V | 0.317 V/V | -6.98 dB (gate_advantage, own row) | at least 1 dB | gate_transfer |
 | gate-to-IF transfer from the frozen phases | 0.210 V/V | 0.193 V/V | | | gate_transfer |
 
-On the schematic the same comparison read -0.08 dB and -8.55 dB. OFF overlap is not quieter than the ON reference in either method, and the transient check shows the estimate understating the OFF mode's gate path by about 10 dB. The noise bench also prints, at every corner, the tail's lowest conducting level (0.17 to 0.22 V), the transconductor's impedance there (0.59 to 0.85 kohm, against the 10 kohm that was planned) and the tail capacitance at an OFF crossing (0.39 to 0.42 pF). These, the comparator offset (over its 4 mV budget at ff_hot on one seed), the vcm drift during calibration at ss_cold, the core's tail wiring and the CPU budget stand in signoff/pending with their reasons, so the run ends SIGNOFF OPEN.
+On the schematic the same comparison read -0.08 dB and -8.55 dB. OFF overlap is not quieter than the ON reference in either method, and the transient check shows the estimate understating the OFF mode's gate path by about 10 dB. The noise bench also prints, at every corner, the tail's lowest conducting level (0.17 to 0.22 V), the transconductor's impedance there (0.59 to 0.85 kohm, against the 10 kohm that was planned) and the tail capacitance at an OFF crossing (0.39 to 0.42 pF). These, the comparator offset (over its 4 mV budget at ff_hot on one seed), the core's tail wiring and the CPU budget stand in signoff/pending with their reasons, so the run ends SIGNOFF OPEN.
 
 ## Layout
 

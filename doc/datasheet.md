@@ -52,6 +52,7 @@ bagel_sar: clk (10 MHz), rst_n (asynchronous, active low, released through a two
 | IF load | 2 pF on each IF node |
 | bias | 20 uA into ibias |
 | calibration clock | 10 MHz |
+| start-up | vcm settles within 1 mV about 1 us after vdd and ibias are up at ss_cold (0.7 us at tt); the calibration tolerates decisions before that (the benches release rst_n 0.2 us after power-up) |
 
 ## Performance
 
@@ -133,5 +134,4 @@ These stand in signoff/pending with their figures and reasons:
 - The transconductor's impedance at the tail's lowest conducting level (0.59 to 0.85 kohm against 10 kohm) and the tail capacitance at an OFF crossing (0.39 to 0.42 pF against about 0.12 pF), for the same reason.
 - The comparator offset at ff_hot on one seed (4.22 mV against the 4 mV of the offset budget), after three recorded attempts; the trimmed offset holds at every corner.
 - The core's tail wiring (15.47 fF against 15 fF), after three recorded attempts.
-- vcm's drift during calibration at ss_cold (29 mV), whose cause is not found.
 - The CPU time of a whole run (248 CPU-minutes, 41 minutes on 8 cores) against its budget.

@@ -155,7 +155,7 @@ The iip2 bench reads IM2 at 44.5 uV against a numerical floor of 7.2 uV in the h
 
 ## vcm moves during calibration at ss_cold
 
-The system bench prints vcm's change from the first comparator decision to the offset window: 29.1 mV at ss_cold, 4.7 mV at tt and 0.2 mV at ff_hot (final whole run), against 0.85 mV at ss_cold in the first cut. The trimmed offset still holds (3.28 mV at ss_cold), but the cause is not yet found; the replica over its 33 kohm floor and the 0.6 pF vcas capacitor charged at 5 uA (about 110 ns) both start more slowly than the first cut's bias did.
+The system bench prints vcm's change from the first comparator decision to the offset window: 29.0 mV at ss_cold, 4.6 mV at tt and 0.2 mV at ff_hot (final whole run, extracted core), against 0.85 mV at ss_cold in the first cut. vcm's waveform in the same run, averaged over 100 ns windows, shows the cause: vcm is still rising from power-up when the search starts. It charges the LO coupling network (two 1 pF caps behind 3 kohm) from the replica's 5 uA feed, reaching 508 mV at 0.25 us, 655 mV at 0.45 us and within 1 mV of its final 698 mV only after about 1 us at ss_cold (tt: 582 mV at 0.45 us, final 590 mV), while the bench releases reset at 0.2 us and the first decision falls near 0.45 us. The first decisions are the largest steps (16 and 8 LSB), so a few millivolts of IF shift while vcm settles does not turn them, and the trimmed offset holds at every corner (0.76 mV at ss_cold). The datasheet states the start-up time.
 
 ## Crossing corners
 
