@@ -9,12 +9,12 @@ XCFN fn vss cap_cmim w=26u l=26u                                ; equal to XCFP
 XMT  tail clk vss vss sg13_lv_nmos w=1u l=1u ng=1               ; tail, limits current so the pair integrates at high gm/Id
 XM1  xp fp tail vss sg13_lv_nmos w=48u l=1u ng=8                ; input pair, 48 um2 against the 3.9 mV um Vth mismatch
 XM2  xn fn tail vss sg13_lv_nmos w=48u l=1u ng=8                ; equal to XM1
-XM3  op on xp vss sg13_lv_nmos w=16u l=1u ng=2                  ; NMOS latch pair, 16 um2, so it adds a fraction of the input pair's offset
+XM3  op on xp vss sg13_lv_nmos w=16u l=1u ng=2                  ; NMOS latch pair, 16 um2 against Vth mismatch
 XM4  on op xn vss sg13_lv_nmos w=16u l=1u ng=2                  ; equal to XM3
 XM5  op on vdd vdd sg13_lv_pmos w=8u l=1u ng=2                  ; PMOS latch pair, 8 um2
 XM6  on op vdd vdd sg13_lv_pmos w=8u l=1u ng=2                  ; equal to XM5
 * precharge while clk is low
-XMP1 op clk vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1              ; output reset, 0.5 um2 so its turn-off matches its twin's
+XMP1 op clk vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1              ; output reset, 0.5 um2 against Vth mismatch
 XMP2 on clk vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1              ; equal to XMP1
 XMP3 xp clk vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1              ; input pair drain reset, clears memory
 XMP4 xn clk vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1              ; equal to XMP3

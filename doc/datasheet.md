@@ -110,7 +110,7 @@ Conversion gain against IF frequency at the three corners, from the gain bench's
 
 ![Output noise in OFF and ON mode](datasheet_noise.png)
 
-Left: output noise density of the LPTV estimate from 64 frozen LO phases, OFF overlap and the ON reference at equal supply current (tt, extracted). The estimate cannot see the gate noise that the tail capacitance carries at 2.44 GHz, so the right-hand panel gives the transient check beside it: the transfer of a small tone in series with each switch gate to the IF, in a transient with the LO running, against the same transfer from the frozen phases. In the transient, OFF overlap passes 0.708 V/V of the gate to the IF and the ON reference 0.317 V/V; the frozen phases read 0.210 and 0.193 V/V.
+Left: output noise density of the LPTV estimate from 64 frozen LO phases, OFF overlap and the ON reference at equal supply current (tt, extracted, noise_modes). Both modes are judged at the crossing instants of the settled transient: the smaller switch carries 0.50% of M3 in OFF overlap and 30.8% in the ON reference (vcm 1.239 V from the bench, ibias 17.43 uA). The estimate cannot see the gate noise that the tail capacitance carries at 2.44 GHz, so the right-hand panel gives the transient check beside it: the transfer of a small tone in series with each switch gate to the IF, in a transient with the LO running, against the same transfer from the frozen phases. In the transient, OFF overlap passes 0.708 V/V of the gate to the IF and the ON reference 0.317 V/V; the frozen phases read 0.210 and 0.193 V/V.
 
 ![Calibration transient](datasheet_calibration.png)
 

@@ -185,7 +185,7 @@ LVS of bagel_core refused the schematic while it still carried the estimated wir
 
 ### Tail wiring over its budget
 
-The first core extraction put 16.6 fF of wiring on the tail against the 15 fF that the schematic had carried. The pair's drain straps ran the whole finger length on Metal2 beside the source strips; taking them from the strips' top ends only brought it to 15.47 fF. Sharing one channel for g_p and g_n, to shorten the source strips, saved 0.1 fF and brought the gate lines within 0.05 um of the transconductor's top edge; raising the cascode's tail bar 0.6 um clear of its source strips lengthened the drain strips and read 15.59 fF. Both were undone. What is left is the strips' own coupling (6.0 fF between the cascode's drain and source strips), so the row is on the pending list with its figure.
+The first core extraction put 16.6 fF of wiring on the tail against the 15 fF that the schematic had carried (core_wiring in `signoff run signoff/bagel_core.toml`, extracted, as are the figures below). The pair's drain straps ran the whole finger length on Metal2 beside the source strips; taking them from the strips' top ends only brought it to 15.47 fF. Sharing one channel for g_p and g_n, to shorten the source strips, saved 0.1 fF and brought the gate lines within 0.05 um of the transconductor's top edge; raising the cascode's tail bar 0.6 um clear of its source strips lengthened the drain strips and read 15.59 fF. Both were undone. What is left is the strips' own coupling (6.0 fF between the cascode's drain and source strips), so the row is on the pending list with its figure.
 
 ### One instance a finger
 

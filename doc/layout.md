@@ -53,7 +53,7 @@ Drawing the blocks alone would leave the wires that join them outside every DRC,
 - nbias runs from the DAC's pin under both blocks and up the core's left side to the transconductor's pin, and leaves the core there.
 - vdd is a Metal4 ring from the transconductor's rail over the load to the DAC's rail. The DAC's vss rail joins the transconductor's; the load and the pair reach vss through the substrate, as neither carries current on it.
 
-core_wiring reads the extraction's capacitors (signoff/bagel_core.toml, row tail_wire):
+core_wiring reads the extraction's capacitors (signoff/bagel_core.toml, row tail_wire; extracted, final whole run):
 
 | figure | extracted | budget |
 |---|---|---|
@@ -66,7 +66,7 @@ The tail figure is almost all the devices' own strips: 6.0 fF between the cascod
 
 ## The extraction that the benches simulate
 
-Magic writes one device a finger, so M3 alone comes out as 60 instances and the core as 495 against the schematic's 63. The kit's PSP model describes a multi-finger device by its finger count, and it gives a finger drawn as an instance of its own more capacitance: one 300 um, 60-finger M3 reads 258 fF from gate to ground at its operating point, and 60 instances of 5 um read 375 fF. On Magic's netlist the gain bench read 10.50 dB at tt against 11.38 dB with the fingers merged, and it took 24.5 CPU-minutes against 5.3. layout/merge_fingers.py therefore merges the fingers that share their model, length, finger width and nets into one device of ng fingers with their junction areas and perimeters added, merges parallel resistor segments, and leaves out the shorted dummies; every wiring capacitor stays as Magic wrote it. The kit's threshold and mobility mismatch scale with an instance's whole area, so a merged device has the spread of its fingers together. The result (63 devices, as in the schematic) is bagel_core's `extracted` netlist in signoff/bagel.toml, which signoff checks against the schematic before any bench runs. signoff/bagel_core.toml keeps Magic's own netlist for its DRC, LVS and wiring row.
+Magic writes one device a finger, so M3 alone comes out as 60 instances and the core as 495 against the schematic's 63. The kit's PSP model describes a multi-finger device by its finger count, and it gives a finger drawn as an instance of its own more capacitance: one 300 um, 60-finger M3 reads 258 fF from gate to ground and 60 instances of 5 um read 375 fF (scratch AC run at tt, 0.6 V on the gate, 0.3 V on the drain). On Magic's netlist the gain bench read 10.50 dB at tt against 11.38 dB with the fingers merged (`signoff sim signoff/bagel.toml gain --corner tt`, extracted, once on each netlist), and it took 24.5 CPU-minutes against 5.3. layout/merge_fingers.py therefore merges the fingers that share their model, length, finger width and nets into one device of ng fingers with their junction areas and perimeters added, merges parallel resistor segments, and leaves out the shorted dummies; every wiring capacitor stays as Magic wrote it. The kit's threshold and mobility mismatch scale with an instance's whole area, so a merged device has the spread of its fingers together. The result (63 devices, as in the schematic) is bagel_core's `extracted` netlist in signoff/bagel.toml, which signoff checks against the schematic before any bench runs. signoff/bagel_core.toml keeps Magic's own netlist for its DRC, LVS and wiring row.
 
 ## Rules that the project checks itself
 
