@@ -8,9 +8,10 @@ Vdd vdd 0 {vdd}
 Idd_bias vdd ibias 20u
 Xlo lo_p lo_n 0 lo_balun
 
-* RF: nine -40 dBm tones at f_LO + 0.5 to 32 MHz from 50 ohm (6.32 mV EMF each)
-Brf rfemf 0 v = 6.32m*(sin(2*pi*(2.44e9+0.5e6)*time) + sin(2*pi*(2.44e9+1e6)*time)
-+ + sin(2*pi*(2.44e9+2e6)*time) + sin(2*pi*(2.44e9+4e6)*time) + sin(2*pi*(2.44e9+8e6)*time)
+* RF: eight -40 dBm tones at f_LO + 1 to 32 MHz from 50 ohm (6.32 mV EMF each), all on
+* a 1 MHz grid, so that one 1 us IF period holds a whole number of cycles of each
+Brf rfemf 0 v = 6.32m*(sin(2*pi*(2.44e9+1e6)*time) + sin(2*pi*(2.44e9+2e6)*time)
++ + sin(2*pi*(2.44e9+4e6)*time) + sin(2*pi*(2.44e9+8e6)*time)
 + + sin(2*pi*(2.44e9+12e6)*time) + sin(2*pi*(2.44e9+16e6)*time) + sin(2*pi*(2.44e9+24e6)*time)
 + + sin(2*pi*(2.44e9+32e6)*time))
 Rrf rfemf rf 50
@@ -30,7 +31,7 @@ Xbb if_p if_n 0 baseband_load
 .control
 set num_threads=1
 save v(rf) v(if_p) v(if_n) i(vdd)
-tran 10p 2.2u 0 10p
+tran 10p 1.1u 0 10p
 linearize v(rf) v(if_p) v(if_n)
 wrdata gain_wave.txt v(rf) v(if_p) v(if_n)
 .endc

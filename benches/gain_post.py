@@ -6,8 +6,8 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
 
-TONES_MHZ = (0.5, 1, 2, 4, 8, 12, 16, 24, 32)
-START, STOP = 0.2e-6, 2.2e-6
+TONES_MHZ = (1, 2, 4, 8, 12, 16, 24, 32)
+START, STOP = 0.1e-6, 1.1e-6
 
 
 def main():

@@ -4,8 +4,10 @@ import pathlib
 import re
 import resource
 import shutil
+import signal
 import subprocess
 import sys
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
@@ -18,6 +20,12 @@ VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 SECTION = re.compile(r"corner (\S+) (max|min)")
 SLACK = re.compile(r"(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)")
 DERATE_LINE = re.compile(r"set_timing_derate\s+(.*?)\s*(-?\d+(?:\.\d+)?)")
+
+# Stall watch: the flow is ended and the run fails once its processes have used no CPU
+# time over this many polls in a row. Yosys 0.69 once sat for 30 minutes in its ABC step,
+# after ABC had written its netlist, with no CPU used; a flow that works always computes.
+POLL_SECONDS = 1.0
+STALL_POLLS = 90
 
 
 class FlowError(Exception):
@@ -97,6 +105,98 @@ def check_derate(sdc):
             raise FlowError(f"final SDC: {side} derate is {sorted(found.get(side, []))}, not {factor}")
 
 
+def process_table(proc=pathlib.Path("/proc")):
+    """{pid: (parent, state, cpu ticks)} of every process, the ticks with those of reaped children."""
+    table = {}
+    for entry in proc.iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            text = (entry / "stat").read_text()
+        except (FileNotFoundError, ProcessLookupError):
+            continue
+        # the command name sits in parentheses and may itself hold spaces or parentheses
+        head, _, tail = text.rpartition(")")
+        fields = tail.split()
+        if not head or len(fields) < 15:
+            raise FlowError(f"unreadable process status {entry / 'stat'}")
+        try:
+            parent = int(fields[1])
+            ticks = sum(int(field) for field in fields[11:15])
+        except ValueError:
+            raise FlowError(f"unreadable process status {entry / 'stat'}") from None
+        table[int(entry.name)] = (parent, fields[0], ticks)
+    return table
+
+
+def descendants(table, root):
+    """root and every process below it."""
+    children = {}
+    for pid, (parent, _, _) in table.items():
+        children.setdefault(parent, []).append(pid)
+    found = []
+    waiting = [root]
+    while waiting:
+        pid = waiting.pop()
+        if pid in table:
+            found.append(pid)
+        waiting.extend(children.get(pid, []))
+    return found
+
+
+class StallWatch:
+    """Counts polls in a row at which a process tree's CPU time has not grown."""
+
+    def __init__(self, polls):
+        if polls < 1:
+            raise FlowError("the stall watch needs one poll or more")
+        self.polls = polls
+        self.idle = 0
+        self.last = None
+
+    def stalled(self, ticks):
+        if self.last is not None and ticks < self.last:
+            raise FlowError(f"the flow's CPU time fell from {self.last} to {ticks} ticks")
+        self.idle = self.idle + 1 if ticks == self.last else 0
+        self.last = ticks
+        return self.idle >= self.polls
+
+
+def describe(table, pids, proc=pathlib.Path("/proc")):
+    """One line a process: pid, state, kernel wait channel and command line."""
+    lines = []
+    for pid in sorted(pids):
+        try:
+            channel = (proc / str(pid) / "wchan").read_text().strip() or "-"
+            command = (proc / str(pid) / "cmdline").read_bytes().replace(b"\0", b" ").decode(errors="replace")
+        except OSError:
+            channel, command = "gone", ""
+        lines.append(f"{pid} {table[pid][1]} {channel} {command.strip()[:200]}")
+    return lines
+
+
+def supervise(command, log, environment, work):
+    """Run the flow, and end it with a failure when its process tree stops using CPU."""
+    process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, env=environment,
+                               start_new_session=True)
+    watch = StallWatch(STALL_POLLS)
+    while process.poll() is None:
+        time.sleep(POLL_SECONDS)
+        table = process_table()
+        tree = descendants(table, process.pid)
+        if process.poll() is not None or not tree:
+            break
+        if watch.stalled(sum(table[pid][2] for pid in tree)):
+            state = describe(table, tree)
+            (work / "stall.txt").write_text("\n".join(state) + "\n")
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            raise FlowError(f"the flow used no CPU time over {STALL_POLLS} polls {POLL_SECONDS:g} s apart "
+                            "and was ended; its processes (pid, state, wait channel, command): "
+                            + "; ".join(state))
+    return process.wait()
+
+
 def read(path):
     if not path.is_file():
         raise FlowError(f"missing flow output {path}")
@@ -119,9 +219,9 @@ def run_flow(work):
     temporary.mkdir()
     environment = dict(os.environ, TMPDIR=str(temporary))
     with open(work / "flow.log", "w") as log:
-        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=environment)
-    if result.returncode:
-        raise FlowError(f"the flow stopped with exit {result.returncode}; see {work / 'flow.log'}")
+        returncode = supervise(command, log, environment, work)
+    if returncode:
+        raise FlowError(f"the flow stopped with exit {returncode}; see {work / 'flow.log'}")
 
 
 def main():

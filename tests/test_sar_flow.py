@@ -187,3 +187,73 @@ def test_flow_that_stops_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("FLOW_HOME", str(home))
     with pytest.raises(FlowError, match="exit 2"):
         sar_flow.run_flow(tmp_path / "work")
+
+
+# stall watch
+
+PROC = CASES / "proc"
+
+
+def test_process_table_sums_own_and_reaped_ticks():
+    table = sar_flow.process_table(PROC)
+    # make: 50 + 10 of its own and 7 + 3 of reaped children
+    assert table[100] == (1, "S", 70)
+    assert table[101] == (100, "S", 440)
+
+
+def test_process_table_reads_a_name_with_spaces_and_parentheses():
+    assert sar_flow.process_table(PROC)[102] == (101, "S", 35)
+
+
+def test_descendants_keep_to_the_tree():
+    table = sar_flow.process_table(PROC)
+    assert sorted(sar_flow.descendants(table, 100)) == [100, 101, 102]
+    assert sar_flow.descendants(table, 101) == [101, 102]
+
+
+def test_garbled_process_status_fails(tmp_path):
+    (tmp_path / "7").mkdir()
+    (tmp_path / "7" / "stat").write_text("7 (make) S one 7\n")
+    with pytest.raises(FlowError, match="unreadable process status"):
+        sar_flow.process_table(tmp_path)
+
+
+def test_stall_watch_trips_after_its_count_of_idle_polls():
+    watch = sar_flow.StallWatch(3)
+    assert [watch.stalled(ticks) for ticks in (10, 10, 10, 10)] == [False, False, False, True]
+
+
+def test_stall_watch_restarts_when_cpu_time_grows():
+    watch = sar_flow.StallWatch(3)
+    assert [watch.stalled(ticks) for ticks in (10, 10, 10, 11, 11, 11)] == [False] * 6
+
+
+def test_stall_watch_refuses_falling_cpu_time():
+    watch = sar_flow.StallWatch(3)
+    watch.stalled(10)
+    with pytest.raises(FlowError, match="fell"):
+        watch.stalled(9)
+
+
+def test_flow_that_sleeps_is_ended_and_fails(tmp_path, monkeypatch):
+    home = tmp_path / "flow"
+    home.mkdir()
+    (home / "Makefile").write_text("finish:\n\t@sleep 60\n")
+    monkeypatch.setenv("FLOW_HOME", str(home))
+    monkeypatch.setattr(sar_flow, "POLL_SECONDS", 0.1)
+    monkeypatch.setattr(sar_flow, "STALL_POLLS", 5)
+    with pytest.raises(FlowError, match="no CPU time over 5 polls") as error:
+        sar_flow.run_flow(tmp_path / "work")
+    assert "sleep" in str(error.value)
+    assert (tmp_path / "work" / "stall.txt").is_file()
+
+
+def test_flow_that_computes_is_not_ended(tmp_path, monkeypatch):
+    home = tmp_path / "flow"
+    home.mkdir()
+    busy = "import time\\nend = time.process_time() + 1.5\\nwhile time.process_time() < end: pass"
+    (home / "Makefile").write_text(f'finish:\n\t@python3 -c "exec(\'{busy}\')"\n')
+    monkeypatch.setenv("FLOW_HOME", str(home))
+    monkeypatch.setattr(sar_flow, "POLL_SECONDS", 0.1)
+    monkeypatch.setattr(sar_flow, "STALL_POLLS", 5)
+    sar_flow.run_flow(tmp_path / "work")
