@@ -85,15 +85,40 @@ def tone_gain(time, baseband, if_v, frequency, start, stop):
     return output / source
 
 
-def conversion_gain(gain, pole_hz, folder, name="model_tone"):
-    """The model's conversion gain in dB at TONE_FREQUENCY, from its own run in Icarus."""
-    parameters = {"GAIN": float(gain), "POLE_HZ": float(pole_hz), "TONE_HZ": TONE_FREQUENCY,
+PARAMETER_LINE = re.compile(rf"^parameters ({NUMBER}) ({NUMBER})\s*$", re.MULTILINE)
+
+
+@dataclass(frozen=True)
+class Tone:
+    """The model's own GAIN and POLE_HZ, and its conversion gain in dB at TONE_FREQUENCY."""
+
+    gain: float
+    pole_hz: float
+    gain_db: float
+
+
+def parse_parameters(log):
+    """(GAIN, POLE_HZ) as the model printed them; exactly one line of two positive numbers."""
+    matches = PARAMETER_LINE.findall(log)
+    if len(matches) != 1 or log.count("parameters") != 1:
+        raise ModelError(f"{len(matches)} readable parameter lines, where one is expected")
+    gain, pole_hz = (float(value) for value in matches[0])
+    if not (math.isfinite(gain) and math.isfinite(pole_hz) and gain > 0 and pole_hz > 0):
+        raise ModelError(f"the model's GAIN {gain:g} and POLE_HZ {pole_hz:g} must be positive")
+    return gain, pole_hz
+
+
+def conversion_gain(conversion_s, resistance_ohm, capacitance_f, folder, name="model_tone"):
+    """The model run from its block parameters: its GAIN, POLE_HZ and gain in dB at the tone."""
+    parameters = {"CONVERSION_S": float(conversion_s), "RESISTANCE_OHM": float(resistance_ohm),
+                  "CAPACITANCE_F": float(capacitance_f), "TONE_HZ": TONE_FREQUENCY,
                   "AMPLITUDE_V": TONE_AMPLITUDE, "RECORD_START_NS": RECORD_START_NS,
                   "STOP_NS": STOP_NS}
     log = icarus("bagel_model_tone", [MODEL, TONE_BENCH], parameters, folder, name)
+    gain, pole_hz = parse_parameters(log)
     time, baseband, if_v = parse_samples(log)
     ratio = tone_gain(time, baseband, if_v, TONE_FREQUENCY, RECORD_START_NS * 1e-9, STOP_NS * 1e-9)
-    return 20 * math.log10(ratio)
+    return Tone(gain, pole_hz, 20 * math.log10(ratio))
 
 
 # Trim

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and its changes were reviewed again. This page keeps the findings that held, each with its failing case, severity, fix, and the test or run that covers it, or why it has not been run yet. Every figure here comes from the schematic; nothing is drawn or extracted yet. "The first whole run" is the first ``make check`` on a clean clone (``signoff run signoff/bagel.toml``, with the replica equal to a switch). A single-bench run is named as ``signoff sim BENCH --corner CORNER``, with the replica it had at the time.
+The plan was reviewed before any circuit was designed, and each change to it was reviewed again. This page keeps the findings that held, each with its failing case, severity, fix, and the test or run that covers it. Each section gives its figures as they were when it was written, and says whether they come from the schematic or the extracted core; rows whose test has changed since say so. "The first whole run" is the first ``make check`` on a clean clone (``signoff run signoff/bagel.toml``, schematic, replica equal to a switch), and "the final whole run" the ``.ci/run`` on a clean clone named in the README. A single-bench run is named as ``signoff sim BENCH --corner CORNER``.
 
 Review of the plan
 ------------------
@@ -19,7 +19,7 @@ Review of the plan
      - The IF carries a few mV of differential LO ripple, and 2.44 GHz is 244 times the 10 MHz clock, so every decision samples the same LO phase and the ripple becomes a fixed comparator offset.
      - high
      - An RC on each comparator input (rppd of 7 kohm, cmim of 1 pF); input pair of 24 um2 a side, 48 um2 since the comparator offset's three attempts.
-     - The trim bench prints ripple_mv at the comparator's filtered inputs: 0.030 to 0.042 mV over the 20 seeds at tt (``signoff sim trim --corner tt``, quarter-size replica). The clock-delay run (calibration clock moved by 0, 102, 205 and 307 ps at tt and ff_hot) is not written yet and is on the pending list.
+     - The trim bench prints ripple_mv at the comparator's filtered inputs: 0.030 to 0.042 mV over the 20 seeds at tt (``signoff sim trim --corner tt``, quarter-size replica). The clock-delay run (``make clock_delay``, calibration clock moved by 0, 102, 205 and 307 ps at tt and ff_hot) keeps its table in doc/clock_delay.md, outside CI.
    * - R2
      - A plain binary search keeps the largest code whose residual is still positive, so the residual lies between 0 and one LSB.
      - medium
@@ -54,7 +54,7 @@ Review of the plan
      - With the DAC at an end code the IF common mode at ss_cold falls to about 0.70 V, and the plan's gain figures did not follow from its own formula.
      - low
      - Headroom budgeted with the DAC at an end code; M3 at a higher gm/Id.
-     - The trim bench prints if_low_v, the lowest IF node over codes 0, 31, 32 and 63, at every corner and seed. The comparator's decision at that common mode is covered in the system run at ss_cold; its offset there on its own is not yet measured (pending, with the comparator-offset part of the trim bench).
+     - The trim bench prints if_low_v, the lowest IF node over codes 0, 31, 32 and 63, at every corner and seed. The trim bench measures the comparator's offset with both inputs at that level (comparator_offset_end_mv, row comparator_offset_end, every corner and sample; see F7).
 
 Review of the changed plan
 --------------------------
@@ -74,7 +74,7 @@ The changed plan replaced the fixed half-unit sink by a search-shift unit, gave 
      - With R_L at 750 ohm and M3 at the budget's 1.0 mA, the IF at ss_cold with the DAC at an end code would sit near 0.61 V, below the 0.70 V floor. The circuit held the IF common mode at 0.76 V at ss_cold (``signoff sim gain --corner ss_cold`` on the first cut, with a stub DAC) because M3 runs at about 0.78 mA (0.92 mA of supply current at tt in ``signoff sim supply --corner tt`` with the quarter-size replica, less about 0.14 mA for the DAC, the bias mirror and the LO CM feed); the budget's current figure was stale.
      - medium
      - The budget states M3's real current with the new R_L; the headroom is measured rather than assumed.
-     - The trim bench's if_low_v at ss_cold over 20 seeds (``signoff sim trim --corner ss_cold``, equal replica): the lowest single IF node over codes 0, 31, 32 and 63 is 0.670 V at worst (0.670 to 0.812 V), so with the DAC at an end code one node sits 30 mV under the 0.70 V that the comparator is required to handle. The comparator's decision there on its own is not yet measured (pending); the system run at ss_cold trims with codes near the centre.
+     - The trim bench's if_low_v at ss_cold over 20 seeds (``signoff sim trim --corner ss_cold``, equal replica): the lowest single IF node over codes 0, 31, 32 and 63 is 0.670 V at worst (0.670 to 0.812 V), so with the DAC at an end code one node sits 30 mV under the 0.70 V that the comparator is required to handle. The comparator's offset at that level is measured since (F7, row comparator_offset_end).
    * - C2
      - The plan does not fix the conventions that decide the search shift's side: which node a set bit steers to, the comparator's polarity and the SAR's keep rule. With the opposite conventions the shift would double the residual to 1.5 LSB while every row still passed.
      - medium
@@ -94,7 +94,7 @@ The changed plan replaced the fixed half-unit sink by a search-shift unit, gave 
      - When the core is drawn, the estimated loads on nets outside it (LO gates, IF to the comparator, nbias) would vanish, or the core's own estimates would be counted twice with its extraction.
      - low
      - The layout rules keep the estimates outside the core once the core's extraction replaces its own.
-     - Not built yet: comes with the drawn core (pending).
+     - Closed with the drawn core: the estimates on the core's own nets were removed and those on the nets between the core and the undrawn blocks stay in spice/bagel.spice (doc/layout.md).
    * - C6
      - The bias now passes through the PMOS mirror and nbias (many long-channel gates) before the replica charges the coupling caps, so vcm may still be settling at the first decision.
      - low
@@ -168,7 +168,7 @@ Review of the first cut
      - A 1 mV tone in series with one switch gate reached the IF at 0.88 V/V in OFF mode and 0.90 V/V in the ON reference, because M3 alone has about 0.8 kohm of output resistance at the tail.
      - high
      - A cascode XMC on M3, M3's reference cascoded too, a tail near 0.12 pF. The fix did not make OFF overlap quieter: with the tail small enough to follow the gates, the switches are off at a crossing only while the tail sits at the transconductor's floor, about 0.15 to 0.2 V, where no cascode is saturated (design notes, "The cascode cannot stay saturated in OFF overlap" and the three attempts).
-     - gate_transfer (row gate_advantage, tt) and noise_modes (row noise_advantage, tt); noise prints tail_impedance_kohm and tail_low_v at every corner. All three are unmet and on the pending list with their figures.
+     - gate_transfer (row gate_advantage, tt) and noise_modes (row noise_advantage, tt), both unmet and recorded out of reach (H1 below); noise prints tail_impedance_kohm and tail_low_v at every corner, which are retired targets now, printed only.
    * - F2
      - The frozen phases' coherent transfer from a gate (0.31 V/V) understates the transient one (0.88 V/V) by about 9 dB.
      - high
@@ -281,6 +281,6 @@ One reviewer with no part in the change got the specification and the changed pl
      - The expected gain (11.2 dB at tt) is 4 to 5 dB under (2/pi) gm3 R_L.
      - low
      - Held as a gap to explain: the RF current reaching the tail is 10.5 mS per volt at the rf pin against 18 mS of gm3 (a small-signal run of bagel_gm with the tail held), through the 4 pF coupling divider and M3's low output resistance at 0.15 to 0.35 V, and the OFF-mode crossings lose more.
-     - The gain bench at every corner; the model's gain rows come later.
+     - The gain bench at every corner; model_gain builds the model's gain from block runs (H2, J1 below).
 
 Checked and found sound by the reviewer: the bias chain's headroom at ss_cold, start-up and the stability of the cascoded diode loop (no self-biased block), the LO drive and coupling corner, the IF bandwidth, the IF common mode at ss_cold and at an end code, the supply current, and the bias resistors' noise.

@@ -1,9 +1,11 @@
 `timescale 1ns/1ns
 
-// One baseband tone through bagel_model, with the input and the IF printed every nanosecond.
+// One baseband tone through bagel_model from its block parameters, with the model's gain and
+// pole printed once and the input and the IF every nanosecond.
 module bagel_model_tone #(
-    parameter real GAIN = 3.5,
-    parameter real POLE_HZ = 9.6e6,
+    parameter real CONVERSION_S = 6.5e-3,
+    parameter real RESISTANCE_OHM = 540.0,
+    parameter real CAPACITANCE_F = 30.7e-12,
     parameter real TONE_HZ = 1e6,
     parameter real AMPLITUDE_V = 1e-3,
     parameter integer RECORD_START_NS = 1000,
@@ -18,8 +20,9 @@ module bagel_model_tone #(
 
     // Code at the centre with done high, so the DAC adds only a DC term of half a step.
     bagel_model #(
-        .GAIN    (GAIN),
-        .POLE_HZ (POLE_HZ)
+        .CONVERSION_S   (CONVERSION_S),
+        .RESISTANCE_OHM (RESISTANCE_OHM),
+        .CAPACITANCE_F  (CAPACITANCE_F)
     ) model (
         .baseband_v (baseband_v),
         .d          (6'd32),
@@ -34,6 +37,7 @@ module bagel_model_tone #(
 
     // Record
     initial begin
+        $display("parameters %.9e %.9e", model.GAIN, model.POLE_HZ);
         #(RECORD_START_NS);
         repeat (STOP_NS - RECORD_START_NS + 1) begin
             $strobe("sample %0d %.9e %.9e", $time, baseband_v, if_v);

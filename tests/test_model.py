@@ -10,12 +10,13 @@ from benches import model_run
 
 ROOT = Path(__file__).resolve().parent.parent
 PROBE = ROOT / "tests" / "cases" / "model" / "model_probe.sv"
+BLOCK_PROBE = ROOT / "tests" / "cases" / "model" / "model_block_probe.sv"
 GAIN, POLE_HZ, OFFSET, STEP, THRESHOLD = 2.0, 10e6, 0.25e-3, 1e-3, 0.2e-3
 PROBE_LINE = re.compile(r"^probe (\w+) (\d+) (\S+) ([01x])$", re.MULTILINE)
 
 
-def probe(folder, **parameters):
-    log = model_run.icarus("model_probe", [model_run.MODEL, PROBE], parameters, folder, "probe")
+def probe(folder, top="model_probe", source=PROBE, **parameters):
+    log = model_run.icarus(top, [model_run.MODEL, source], parameters, folder, "probe")
     rows = {}
     for name, time, value, cmp in PROBE_LINE.findall(log):
         rows.setdefault(name, []).append((int(time), float(value), cmp))
@@ -89,3 +90,36 @@ def test_a_longer_time_step_keeps_the_pole(tmp_path):
     times = np.array([time for time, _ in even]) * 1e-9
     remaining = np.log(np.array([(final - value) / (final - target(0, 32)) for _, value in even]))
     assert -np.polyfit(times, remaining, 1)[0] / (2 * math.pi) == pytest.approx(POLE_HZ, rel=1e-3)
+
+
+# Gain and pole from the block parameters
+
+def block_probe(folder, **parameters):
+    return probe(folder, "model_block_probe", BLOCK_PROBE, **parameters)
+
+
+def test_gain_is_conversion_times_resistance(tmp_path):
+    # 6 mS into 500 ohm: 1 mV in settles 3 mV up, from half a step of the DAC at code 32 below zero
+    rows = block_probe(tmp_path)
+    assert rows["settled"][0][1] == pytest.approx(3.0e-3 - 0.5e-3, abs=1e-9)
+
+
+def test_pole_is_one_over_two_pi_r_c(tmp_path):
+    # 500 ohm and 20 pF: 15.92 MHz, a 10 ns time constant
+    rows = block_probe(tmp_path)
+    start, final = -0.5e-3, 2.5e-3
+    samples = [(time, value) for time, value, _ in rows["step"] if 505 <= time <= 540]
+    times = np.array([time for time, _ in samples]) * 1e-9
+    remaining = np.log(np.array([(final - value) / (final - start) for _, value in samples]))
+    assert -np.polyfit(times, remaining, 1)[0] / (2 * math.pi) == pytest.approx(1 / (2 * math.pi * 500 * 20e-12),
+                                                                              rel=1e-3)
+
+
+def test_block_parameters_move_gain_and_pole_apart(tmp_path):
+    # twice the resistance doubles the gain; half the capacitance with it keeps the pole
+    rows = block_probe(tmp_path, RESISTANCE_OHM=1000.0, CAPACITANCE_F=10e-12)
+    assert rows["settled"][0][1] == pytest.approx(6.0e-3 - 0.5e-3, abs=1e-9)
+    samples = [(time, value) for time, value, _ in rows["step"] if 505 <= time <= 540]
+    times = np.array([time for time, _ in samples]) * 1e-9
+    remaining = np.log(np.array([(5.5e-3 - value) / 6e-3 for _, value in samples]))
+    assert -np.polyfit(times, remaining, 1)[0] / (2 * math.pi) == pytest.approx(15.915e6, rel=1e-3)

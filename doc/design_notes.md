@@ -193,9 +193,25 @@ Magic writes one device a finger: the core came out as 495 devices against 63 in
 
 ## Model and logic
 
-### The held IF starts at the idle level
+### The model's gain agreement could not fail
 
-model_gain holds the IF with sources at its running level while it reads the converted current. With the LO idle both switches sit at vcm and M3 is starved, so the operating point put the IF about 0.12 V above its running level (1.03 V against 0.91 V at tt), and holding it there read the model's gain 0.09 dB high. The bench now runs 30 ns at the idle level and then moves each hold down by the current its source supplies times half the idle differential resistance, which lands about 10 mV under the running level.
+model_gain took the switching loss as the converted current over (2/pi) gm, so gm cancelled in GAIN = (2/pi) gm eta R_L, and the model's gain was the converted current of one held top-cell run times the IF resistance of the same run. A current-fed tail under the pair is no better: it reads eta 0.98 where the top cell loses a quarter of its gain at OFF mode's crossings. Each parameter now comes from its blocks at the corner, and bagel_model forms GAIN = G_c R_eff and its pole itself. error_db reads 0.091, 0.069 and 0.044 dB at tt, ss_cold and ff_hot, and a 2/pi planted in the gain equation moves it to 4.01 dB at tt (`signoff sim model_gain`, extracted core).
+
+### The held IF settles for 200 ns
+
+The held run of bagel_gm, bagel_switch and bagel_locm takes its level from the blocks: 100 ns held 0.3 V below vdd gives the pair's current, and the load run with the DAC's current puts the IF at 0.901, 0.743 and 1.051 V at tt, ss_cold and ff_hot. Held for 600 ns at tt, the pair drew 499 uA over the first 100 ns and 477 uA from 250 ns on, and G_c read 6.94, 6.86 and 6.80 mS over 0 to 100, 100 to 200 and 200 to 300 ns, as M3's gate relaxes, so G_c is read from 200 to 300 ns. A hold 20 mV above or below moved G_c by under 0.02 dB. The earlier bench held the IF at the operating point with the LO idle, where both switches sit at vcm and M3 is starved, 0.12 V above the running level, which read the model's gain 0.09 dB high.
+
+### The IF resistance was read at 10 MHz
+
+The earlier bench read the IF resistance at its 10 MHz tone, where the comparator's 7 kohm and 1 pF input adds about 23 uS a side: bagel_load with the comparator reads 561 ohm at 10 MHz against 570 ohm at 1 MHz (tt), which put the model's gain about 0.13 dB low at the 1 MHz tone. Conductances are now read at 1 MHz and capacitances at 10 MHz. The pair's admittance tone in the held run is 40 mV: at 10 mV its 30 to 50 fF drew too little current against the commutated 0.5 mA and read between -0.03 and 0.19 pF.
+
+### 20 ps steps saved nothing at reltol 1e-4
+
+At the project's reltol of 1e-4 the truncation-error control sets the step of the top cell's transient, about 9 ps on average with a 10 ps or a 20 ps largest step (143974 and 139418 steps in 1.3 us at tt), so 20 ps cost as much. At reltol 1e-3 the steps are 20 ps and a microsecond costs 64 CPU-seconds against about 155. Over one IF period from the operating point at tt the gain reads 11.392 dB with 5 ps at 1e-4, 11.425 dB with 10 ps at 1e-4 and with 20 ps at 1e-3, 11.380 dB with 10 ps at 1e-3, 11.457 dB with 20 ps at 1e-4 and 11.479 dB with trtol 50. The solver settings alone move it by up to 0.09 dB. model_gain's transistor tone takes 20 ps at 1e-3, within 0.008 dB of 10 ps at 1e-4 at each corner (11.425 and 11.425, 14.270 and 14.276, 9.090 and 9.098 dB); the held runs keep 10 ps and 1e-4. Starting the window at the operating point reads 0.033 dB above the settled gain at tt (11.425 against 11.392 dB over 0.3 to 1.3 us). The gain bench keeps 10 ps at 1e-4: there 20 ps read 11.42 against 11.39 dB and took 211 against 166 CPU-seconds (single runs at tt while other simulations shared the machine).
+
+### ngspice: ac lin 2 gives one point
+
+In ngspice 45, `ac lin 2 1e6 1e7` gives the 1 MHz point only, and a `let` that indexes the second point fails; `ac lin 3` gives three. The small-signal runs use two one-point sweeps.
 
 ### Icarus traps in the model and the SAR benches
 
@@ -212,3 +228,7 @@ sar_bench's log reader broke when a faulty SAR kept clocking the comparator afte
 ### The flow's Liberty cache
 
 The first flow run left Yosys's Liberty cache in /tmp, where later runs would have shared it. The script sets TMPDIR inside its run folder, so the cache and OpenROAD's runtime files stay there. After the clock tree six endpoints sat inside the 0.1 ns hold margin at the fast corner; the stock repair added one hold buffer, and the worst hold slack left, 0.125 ns, is between the synchroniser's two flops.
+
+### The flow's synthesis stalled in ABC
+
+One whole run stopped for 30 minutes in the flow's Yosys step, after ABC had written its netlist, and the same flow alone took a minute. Yosys 0.69 keeps ABC as a child process behind two pipes: it sends `source abc.script`, reads ABC's output until the line YOSYS_ABC_DONE that the script echoes last, and at the end of the pass closes ABC's input and waits for it to exit. The flow's mapping of bagel_sar is one ABC run without -dff, which Yosys makes on its main thread, so a stall after the netlist is written can only be Yosys waiting for the end marker or for ABC's exit while ABC waits for input. We could not make it happen again: 400 synthesis runs, 4 at a time while the helpers' simulations loaded the other cores, and runs with TMPDIR paths of 26 to 246 characters (a length-dependent stall has been reported elsewhere) all ended in 4 to 11 seconds. The cause is therefore in the installed Yosys and not found. We do not retry the flow, since a retry would hide it. The flow script now watches the CPU time of the flow's whole process tree once a second, and a tree that uses none over 90 polls in a row is ended and the run fails, with each process's state, kernel wait channel and command line in the message and in stall.txt beside the flow's log. A stalled flow therefore fails in about a minute and a half instead of holding CI for 30 minutes, and its record says where it stood.
