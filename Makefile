@@ -65,7 +65,7 @@ clean:
 	$(MAKE) -C rtl clean
 	rm -rf build
 
-# Calibration clock moved against the LO by quarter periods, outside CI. Two runs at a
+# Calibration clock moved against the LO by quarter periods, outside CI. Three runs at a
 # time; doc/clock_delay.md lists every run, failed ones too. CLOCK_DELAY_CORNERS=tt
 # leaves ff_hot out, and the table then says so.
 CLOCK_DELAY_CORNERS ?= tt ff_hot
@@ -77,7 +77,7 @@ CLOCK_DELAY_RUNS := $(foreach corner,$(CLOCK_DELAY_CORNERS),$(foreach delay,$(CL
 
 clock_delay: all
 	rm -rf $(CLOCK_DELAY_DIR)
-	$(MAKE) -j 2 clock_delay_runs
+	$(MAKE) -j 3 clock_delay_runs
 	$(PYTHON) benches/clock_delay.py $(CLOCK_DELAY_DIR) > doc/clock_delay.md
 	cat doc/clock_delay.md
 
@@ -90,10 +90,42 @@ $(CLOCK_DELAY_DIR)/%.status:
 	    --at clock_delay_ps=$(lastword $(subst -, ,$*)) --out $(CLOCK_DELAY_DIR)/$* -j 1 \
 	    > $(CLOCK_DELAY_DIR)/$*.log 2>&1; echo $$? > $@
 
-# Each block's shortest bench at the crossing corners, outside CI; doc/crossings.md keeps
-# every verdict, misses too. The clock-delay run belongs to the same set.
+# Each block's shortest bench at the crossing corners, three runs at a time, outside CI;
+# doc/crossings.md keeps every verdict, misses too. The clock-delay run belongs to the same set.
 .PHONY: crossings
 crossings: all clock_delay
 	$(PYTHON) crossings/run.py > build/crossings.md
 	mv build/crossings.md doc/crossings.md
 	cat doc/crossings.md
+
+# Both overlap modes over LO drive, cascode and switch width, outside CI. A point BENCH/VARIANT@DBM
+# runs one bench on the schematic at tt in a copy of the project with benches/variants/VARIANT.patch
+# applied (present: none) and the LO at DBM; three runs at a time, the longest first (about 166
+# CPU-minutes in all). The status file holds the exit status of the copy, the patch and signoff sim,
+# so a point that fails still reaches the table; the time file holds the CPU and wall seconds of
+# signoff sim. OVERLAP_MAP_NOTE names the tree that the runs came from.
+OVERLAP_MAP_DIR := build/overlap_map
+OVERLAP_MAP_NOTE ?=
+OVERLAP_MAP_POINTS := $(addprefix gate_transfer/,present@12 present@10 switch_40um@10 switch_10um@10 \
+    attempt_1@6 attempt_3@6 no_cascode@10 no_cascode@6 present@6 attempt_2@6) \
+    $(addprefix noise_modes/,present@10 switch_10um@10 no_cascode@6 present@6)
+
+.PHONY: overlap_map overlap_map_runs
+
+overlap_map:
+	rm -rf $(OVERLAP_MAP_DIR)
+	$(MAKE) -j 3 overlap_map_runs
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
+	$(PYTHON) benches/overlap_map.py $(OVERLAP_MAP_DIR) doc --note "$(OVERLAP_MAP_NOTE)"
+
+overlap_map_runs: $(OVERLAP_MAP_POINTS:%=$(OVERLAP_MAP_DIR)/%/status)
+
+$(OVERLAP_MAP_DIR)/%/status:
+	@rm -rf $(@D) && mkdir -p $(@D)/tree
+	( tar -cf - --exclude=./build --exclude=./.git . | tar -xf - -C $(@D)/tree && \
+	  mkdir -p $(@D)/tree/build && ln -s $(CURDIR)/build/gds $(CURDIR)/build/extracted $(@D)/tree/build/ && \
+	  variant=$(firstword $(subst @, ,$(notdir $*))) && \
+	  { [ $$variant = present ] || patch -p1 -d $(@D)/tree < benches/variants/$$variant.patch; } && \
+	  cd $(@D)/tree && /usr/bin/time -f '%U %S %e' -o ../time signoff sim signoff/bagel.toml \
+	      $(patsubst %/,%,$(dir $*)) --corner tt --schematic --at lo_dbm=$(lastword $(subst @, ,$*)) -j 1 \
+	      --out ../run ) > $(@D)/log 2>&1; echo $$? > $(@D)/status

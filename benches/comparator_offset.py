@@ -4,9 +4,19 @@ from dataclasses import dataclass
 
 from benches import extracted, simulation
 
-# trial range and resolution
-BRACKET = 50e-3
-STEPS = 11
+# Trials
+# The first common mode's search starts from +-6.25 mV (the largest threshold of the last
+# whole run was 4.22 mV) and the second from +-4 steps about the first's threshold, since
+# the two have differed by tens of uV. An end that does not decide its way moves out by
+# four widths of the first bracket, then 16 and 64, so the searches reach 1 V and 33 mV.
+# Bisection ends at the resolution of a bisection of +-50 mV in 11 steps.
+RESOLUTION = 100e-3 / 2**11
+FIRST_HALF_WIDTH = 128 * RESOLUTION
+NEXT_HALF_WIDTH = 4 * RESOLUTION
+WIDENINGS = 3
+# a bracket within this of RESOLUTION has ended: the node differentials differ from the
+# applied ones by the hold resistors' drop
+RESOLUTION_TOLERANCE = 0.05
 # hold the IF through small resistances; the node values are read back
 HOLD_OHMS = 1
 CLOCK_RISE = 1e-9
@@ -14,7 +24,9 @@ CLOCK_EDGE = 0.1e-9
 EVALUATE = 20e-9
 LATCH_READ = CLOCK_RISE + EVALUATE - 0.2e-9
 HELD_READ = CLOCK_RISE + EVALUATE + 2e-9
-TIME_STEP = 200e-12
+# The latch sets its own steps while it regenerates; outside that, 1 ns steps decide as
+# 0.2 ns steps did, in 0.8 of the time.
+TIME_STEP = 1e-9
 # cmp must be at full swing, and the latch must have moved the right way by half the supply
 FULL_SWING = 0.1
 LATCH_SPLIT = 0.5
@@ -64,8 +76,49 @@ def _trial(case):
     ]
 
 
+def _flag(name, threshold, above=True):
+    """A const-plot vector that is 1 where the last decision was high (or low)."""
+    return [f"if $decision {'>' if above else '<'} {threshold:.4f}", f"let {name} = 1", "else",
+            f"let {name} = 0", "end"]
+
+
+def _search(case, threshold, centre, half_width):
+    """Both bracket ends, each moved out until it decides its way, then bisection to RESOLUTION."""
+    lines = [f"let low = {centre} - {half_width:.6e}", f"let high = {centre} + {half_width:.6e}"]
+    for end, above, outward in (("high", True, "+"), ("low", False, "-")):
+        inner = "low" if end == "high" else "high"
+        lines += [f"let trial = {end}", *_trial(case), *_flag("held_way", threshold, above),
+                  "let widen = 0", f"let reach = {8 * half_width:.6e}",
+                  f"while widen < {WIDENINGS}",
+                  "if held_way > 0.5", "break", "end",
+                  f"let {inner} = {end}", f"let {end} = {end} {outward} reach",
+                  f"let trial = {end}", *_trial(case), *_flag("held_way", threshold, above),
+                  "let widen = widen + 1", "let reach = 4 * reach",
+                  "end"]
+    lines += [
+        "let step = 0",
+        f"while high - low > {RESOLUTION * (1 + RESOLUTION_TOLERANCE):.6e}",
+        "let trial = (low + high) / 2",
+        *_trial(case),
+        f"if $decision > {threshold:.4f}",
+        "let high = trial",
+        "else",
+        "let low = trial",
+        "end",
+        "let step = step + 1",
+        "if step > 20", "break", "end",
+        "end",
+        "let centre = (low + high) / 2",
+    ]
+    return lines
+
+
 def deck(header, vdd, common_modes):
-    """Top cell first, so that the comparator has the same draw as in the offset run."""
+    """Top cell first, so that the comparator has the same draw as in the offset run.
+
+    With no common mode the deck reads the nbias reference at the operating point alone,
+    with the IF free.
+    """
     threshold = vdd / 2
     cells = simulation.project_cells()
     control = [
@@ -78,22 +131,18 @@ def deck(header, vdd, common_modes):
         "setplot const",
     ]
     for case, common_mode in enumerate(common_modes):
-        control += [f"let cm = {common_mode:.6f}", f"let low = {-BRACKET:.6e}", f"let high = {BRACKET:.6e}"]
-        # bracket ends first, then bisection
-        control += ["let trial = high", *_trial(case)]
-        control += ["let trial = low", *_trial(case)]
-        control += [
-            "let step = 0",
-            f"while step < {STEPS}",
-            "let trial = (low + high) / 2",
-            *_trial(case),
-            f"if $decision > {threshold:.4f}",
-            "let high = trial",
-            "else",
-            "let low = trial",
-            "end",
-            "let step = step + 1",
-            "end",
+        control += [f"let cm = {common_mode:.6f}"]
+        if case == 0:
+            control += _search(case, threshold, "0", FIRST_HALF_WIDTH)
+        else:
+            control += _search(case, threshold, "centre", NEXT_HALF_WIDTH)
+    hold = []
+    if common_modes:
+        hold = [
+            f"Vhold_p hold_p 0 dc {common_modes[0]:.6f}",
+            f"Rhold_p hold_p if_p {HOLD_OHMS}",
+            f"Vhold_n hold_n 0 dc {common_modes[0]:.6f}",
+            f"Rhold_n hold_n if_n {HOLD_OHMS}",
         ]
     body = [
         "* BAGEL comparator offset inside the top cell",
@@ -105,10 +154,7 @@ def deck(header, vdd, common_modes):
         "Rlo_p lo_p 0 50",
         "Rlo_n lo_n 0 50",
         "Rrf rf 0 50",
-        f"Vhold_p hold_p 0 dc {common_modes[0]:.6f}",
-        f"Rhold_p hold_p if_p {HOLD_OHMS}",
-        f"Vhold_n hold_n 0 dc {common_modes[0]:.6f}",
-        f"Rhold_n hold_n if_n {HOLD_OHMS}",
+        *hold,
         f"Vclk clock_source 0 pulse(0 {{vdd}} {CLOCK_RISE:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
         f"{EVALUATE - CLOCK_EDGE:.4e} 1)",
         "Rclk clock_source comp_clk 50",
@@ -156,22 +202,32 @@ def decision(trial, vdd):
 def threshold(trials, vdd):
     """Differential at which cmp flips, from the trials of one common mode.
 
-    Every trial must decide, the bracket ends must decide high at the top and low at
-    the bottom, and the decisions must be monotonic in the differential at the nodes.
-    The threshold is the midpoint of the closest high and low decisions.
+    Every trial must decide, some high and some low, monotonically in the differential
+    at the nodes, and the closest high and low trials must have been applied within the
+    search's resolution. The threshold is the midpoint of their node differentials.
     """
     if len(trials) < 3:
         raise ComparatorError(f"{len(trials)} trials, where the two bracket ends and a bisection are expected")
-    decided = [(trial.differential, decision(trial, vdd)) for trial in trials]
-    if not decided[0][1] or decided[1][1]:
+    decided = [(trial, decision(trial, vdd)) for trial in trials]
+    highs = [trial for trial, high in decided if high]
+    lows = [trial for trial, high in decided if not high]
+    if not highs or not lows:
+        applied = [trial.applied for trial in trials]
         raise ComparatorError(
-            f"the bracket of {trials[1].applied * 1e3:.1f} to {trials[0].applied * 1e3:.1f} mV "
-            "does not hold the threshold (cmp is not high at the top and low at the bottom)")
-    highs = [value for value, high in decided if high]
-    lows = [value for value, high in decided if not high]
-    if min(highs) <= max(lows):
+            f"the trials from {min(applied) * 1e3:.1f} to {max(applied) * 1e3:.1f} mV "
+            f"do not hold the threshold (cmp is {'high' if highs else 'low'} at every one)")
+    high = min(highs, key=lambda trial: trial.differential)
+    low = max(lows, key=lambda trial: trial.differential)
+    if high.differential <= low.differential:
         raise ComparatorError("decisions are not monotonic in the input differential")
-    return 0.5 * (min(highs) + max(lows)), min(highs) - max(lows)
+    # The echoed node voltages carry about 10 uV of differential resolution, so the
+    # search's end is judged on the applied differentials.
+    applied = min(trial.applied for trial in highs) - max(trial.applied for trial in lows)
+    if applied > RESOLUTION * (1 + RESOLUTION_TOLERANCE):
+        raise ComparatorError(
+            f"the closest decisions were applied {applied * 1e6:.1f} uV apart, so the search stopped "
+            f"before its resolution of {RESOLUTION * 1e6:.1f} uV")
+    return 0.5 * (high.differential + low.differential), high.differential - low.differential
 
 
 def reference_current(log):
@@ -216,12 +272,17 @@ def measure(log, vdd, cases):
     results = []
     for case in range(cases):
         own = [trial for trial in trials if trial.case == case]
-        if len(own) != STEPS + 2:
-            raise ComparatorError(f"common mode {case}: {len(own)} trials, where {STEPS + 2} are expected")
+        if not own:
+            raise ComparatorError(f"common mode {case}: no trials")
         results.append(threshold(own, vdd))
     if any(trial.case >= cases for trial in trials):
         raise ComparatorError("a trial names a common mode that was not asked for")
     return results, reference_current(log)
+
+
+def reference(header, vdd, folder):
+    """The nbias reference current alone, from the operating point."""
+    return reference_current(simulation.run(deck(header, vdd, ()), folder, "reference"))
 
 
 def run(header, vdd, common_modes, folder, offset_log):

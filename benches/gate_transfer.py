@@ -13,6 +13,12 @@ from benches import noise_circuit, noise_phases, noise_run, overlap, simulation 
 TONE_AMPLITUDE = 1e-3
 # One 1 us record holds whole periods of both tones and of the LO (2440 periods).
 RECORD_PERIODS = 2440
+# 100 ns before the record: with the same tone phases over the record, every figure reads
+# as it did after 400 ns (tt, extracted core); shares and supply come from the record's end.
+SETTLE_PERIODS = 244
+# Each tone passes zero at the middle of the window from which the frozen phases are taken,
+# so the held gates carry no tone offset: 1 mV on one gate moves its frozen transfer by 2 to 3%.
+WINDOW_MIDDLE = (SETTLE_PERIODS + RECORD_PERIODS - noise_run.WINDOW_PERIODS / 2) / simulation.LO_FREQUENCY
 TONES = {"g_p": 1e6, "g_n": 2e6}
 
 
@@ -25,6 +31,13 @@ class Transfer:
 
 def tone_source(gate):
     return f"vtone_{gate[-1]}"
+
+
+def tone_phase(frequency, zero=WINDOW_MIDDLE):
+    """The sine's phase in degrees at t = 0 that puts a zero crossing of it at t = zero."""
+    if not frequency > 0 or not zero >= 0:
+        raise noise_phases.NoiseBenchError(f"no tone phase for {frequency} Hz with a zero at {zero} s")
+    return (-360.0 * frequency * zero) % 180.0
 
 
 def with_tones(devices, tones=TONES, amplitude=TONE_AMPLITUDE):
@@ -44,7 +57,8 @@ def with_tones(devices, tones=TONES, amplitude=TONE_AMPLITUDE):
     for gate, frequency in tones.items():
         name = tone_source(gate)
         moved.append(noise_circuit.Device(name, (name,), "stimulus", (gate, f"{gate}_cm"), "",
-                                          f"dc 0 ac 0 sin(0 {amplitude:.6e} {frequency:.6e})"))
+                                          f"dc 0 ac 0 sin(0 {amplitude:.6e} {frequency:.6e} 0 0 "
+                                          f"{tone_phase(frequency):.6f})"))
     return moved
 
 
@@ -74,10 +88,9 @@ def coherent_transfer(transfers):
 
 def frozen_deck(header, devices, settled, mode, tones=TONES):
     held, extra = noise_run.hold_lines(settled, mode)
-    control = ["set filetype=ascii", "set appendwrite"]
+    control = ["set filetype=ascii", "set appendwrite", "save v(if_p) v(if_n)"]
     for k in range(noise_phases.PHASE_COUNT):
         control += noise_run.hold_phase(held, k)
-        control.append("op")
         for gate, frequency in tones.items():
             source = tone_source(gate)
             control += [
@@ -104,7 +117,7 @@ def read_frozen(folder, tones=TONES):
 def measure_mode(header, devices, mode, folder):
     """Tone transient and frozen transfer of one mode."""
     folder = pathlib.Path(folder)
-    stop_periods = noise_run.STOP_PERIODS + RECORD_PERIODS
+    stop_periods = SETTLE_PERIODS + RECORD_PERIODS
     settled = noise_run.transient(header, devices, folder, "tones", stop_periods, keep=("v(if_p)", "v(if_n)"))
     stop = stop_periods / simulation.LO_FREQUENCY
     start = stop - RECORD_PERIODS / simulation.LO_FREQUENCY
@@ -130,22 +143,28 @@ def main():
     # OFF overlap
     off_mode = noise_run.OFF
     off_devices = with_tones(noise_run.bench_devices(cells, off_mode, noise_run.IBIAS))
+    print(noise_run.lo_line())
     off = measure_mode(header, off_devices, off_mode, folder / "off")
     off_share = off.settled.share(off_mode)
     print(f"# OFF overlap: crossing share {100 * off_share:.2f}%, supply {off.settled.supply_average * 1e3:.4f} mA")
-    overlap.check_mode("OFF mode", off_share, on=False)
 
-    # ON reference at equal supply current, then its tones
-    reference = noise_run.search_on_reference(header, cells, folder / "search", run["vdd"], off.settled)
-    on_devices = with_tones(reference.devices)
-    on = measure_mode(header, on_devices, reference.mode, folder / "on")
+    # ON reference at equal supply current: the tone run at the first guess is the search's first
+    # transient, and the tones are run again only where the search moves away from it.
+    vcm, ibias = noise_run.on_guess(run["vdd"])
+    guess_devices = noise_run.bench_devices(cells, noise_run.Mode("on", vcm), ibias)
+    on = measure_mode(header, with_tones(guess_devices), noise_run.Mode("on", vcm), folder / "on")
+    reference = noise_run.search_on_reference(header, cells, folder / "search", run["vdd"], off.settled,
+                                              first=(guess_devices, on.settled))
+    if reference.settled is not on.settled:
+        on = measure_mode(header, with_tones(reference.devices), reference.mode, folder / "on_searched")
     on_share = on.settled.share(reference.mode)
 
     print(f"# OFF overlap: ibias {noise_run.IBIAS * 1e6:.1f} uA, supply {off.settled.supply_average * 1e3:.4f} mA, "
           f"vcm {off.settled.phases['vcm'].mean():.4f} V from the replica")
     print(f"# ON overlap: vcm {reference.mode.vcm:.4f} V, ibias {reference.ibias * 1e6:.4f} uA, "
           f"supply {on.settled.supply_average * 1e3:.4f} mA in the tone run "
-          f"({100 * (on.settled.supply_average / off.settled.supply_average - 1):+.3f}%)")
+          f"({100 * (on.settled.supply_average / off.settled.supply_average - 1):+.3f}%), "
+          f"{len(reference.runs) - 1} search transients after the tone run at the first guess")
     print(f"# transient: the smaller switch's share of M3 at the worst gate crossing "
           f"(OFF at most {100 * overlap.OFF_SHARE_LIMIT:g}%, ON at least {100 * overlap.ON_SHARE_LIMIT:g}%)")
     print(f"off_crossing_share_pct = {100 * off_share:.4f}")
@@ -164,6 +183,8 @@ def main():
             print(f"{name}_transfer_{method} = {mean(values):.4f}")
     print("# transient, mean of the two gates, 20 log10(ON transfer / OFF transfer)")
     print(f"gate_advantage_db = {noise_run.decibels(mean(on.transient) / mean(off.transient)):.4f}")
+    # both modes are checked once every figure is printed
+    overlap.check_mode("OFF mode", off_share, on=False)
     overlap.check_mode("the ON reference in its tone run", on_share, on=True)
 
 

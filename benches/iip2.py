@@ -10,14 +10,18 @@ from benches import offset_run, simulation, worst_seed  # noqa: E402
 
 TONE_OFFSETS = (2e6, 3e6)
 IM2_FREQUENCY = TONE_OFFSETS[1] - TONE_OFFSETS[0]
-SETTLE = 0.2e-6
+# With the slow bias nodes started where they settle, the floor of the half sum is 1.4 uV
+# 100 ns into the run and 0.74 uV at 150 ns, where IM2 reads within 0.03 dB of its value
+# from 200 ns (tt, seed 19).
+SETTLE = 0.15e-6
 RECORD = 1e-6
 WINDOW = (SETTLE, SETTLE + RECORD)
 # On seed 4 at tt, IM2 rose 12.7 dB from -36 to -30 dBm but 14.7 dB from -30 to -24 dBm,
-# so -30 dBm is the highest power on the 2:1 slope. IM2 there is 25 dB above the floor.
+# so -30 dBm is the highest power on the 2:1 slope (first-cut core).
 TONE_DBM = -30.0
 SOURCE_OHMS = 50.0
-TRIM_CODES = (32, 31, 0, 63)
+# the trim bench's codes, so that the search's draw repeats to the last digit
+TRIM_CODES = worst_seed.TRIM_CODES
 # keeps IM2 within 1 dB, and caps what the bench resolves near 42 dBm
 FLOOR_MARGIN_DB = 20.0
 # the offset run repeats the search's draw, so its centre offset must repeat too
@@ -107,12 +111,7 @@ def intercept(plus, minus, tone_dbm):
 
 def trim_levels(header, vdd, folder):
     """IF differential at the trim bench's codes, done high, on the same top cell."""
-    deck = offset_run.deck(header, TRIM_CODES, vdd)
-    simulation.run(deck, folder, "offset")
-    time, wave = measure.read_wrdata(folder / "offset_wave.txt", SAVED)
-    differential = wave["v(if_p)"] - wave["v(if_n)"]
-    return {code: measure.average(time, differential, start, stop)
-            for code, start, stop in offset_run.windows(TRIM_CODES)}
+    return offset_run.run(header, TRIM_CODES, vdd, folder).levels.differential
 
 
 def code_sources(code, vdd):
@@ -124,8 +123,11 @@ def code_sources(code, vdd):
     return lines
 
 
-def deck(header, code, vdd, tone_dbm, sign):
-    """Top cell first, as in the trim bench's offset run, so that a seed draws the same mismatch."""
+def deck(header, code, vdd, tone_dbm, sign, initial=None):
+    """Top cell first, as in the trim bench's offset run, so that a seed draws the same mismatch.
+
+    initial holds the slow bias nodes where the offset run's probe puts them.
+    """
     amplitude = sign * emf(tone_dbm)
     first, second = (simulation.LO_FREQUENCY + offset for offset in TONE_OFFSETS)
     saved = " ".join(SAVED)
@@ -148,10 +150,15 @@ def deck(header, code, vdd, tone_dbm, sign):
         "* Integrate by trapezoid, because under gear at reltol 1e-4 the floor sat near 15 uV,",
         "* level with IM2. Trap reaches 1.5 uV in less CPU time than gear at reltol 1e-4 or 1e-5.",
         ".options method=trap",
+    ]
+    if initial:
+        body.append(".ic " + " ".join(f"{node}={value:.6f}" for node, value in initial.items()))
+    body += [
         ".control",
         "set num_threads=1",
         f"save {saved}",
-        f"tran 10p {WINDOW[1]:.4e} 0 10p",
+        # the offset run's step, a whole fraction of the LO period
+        f"tran {offset_run.TIME_STEP:.6e} {WINDOW[1] + offset_run.RUN_ON:.4e} 0 {offset_run.TIME_STEP:.6e}",
         f"linearize {saved}",
         f"wrdata two_tone_wave.txt {saved}",
         ".endc",
@@ -168,8 +175,8 @@ def read_record(path):
     return phasors(time, differential, (IM2_FREQUENCY, *TONE_OFFSETS)), offset
 
 
-def two_tone(header, code, vdd, tone_dbm, sign, folder):
-    simulation.run(deck(header, code, vdd, tone_dbm, sign), folder, "two_tone")
+def two_tone(header, code, vdd, tone_dbm, sign, folder, initial=None):
+    simulation.run(deck(header, code, vdd, tone_dbm, sign, initial), folder, "two_tone")
     return read_record(folder / "two_tone_wave.txt")
 
 
@@ -191,11 +198,12 @@ def main():
         print(f"# IF differential at code {level_code}: {levels[level_code] * 1e3:.3f} mV")
     print(f"# trim code {code}, where the SAR stops without comparator offset", flush=True)
 
-    # two tones, then the same tones inverted
+    # two tones, then the same tones inverted, with the slow bias nodes started where they settle
     # The IM3 of these tones (2 f1 - f2) also falls at 1 MHz, some 29 dB above IM2 at -30 dBm,
     # so one run cannot give IM2. The inverted run cancels it and costs a second record.
-    plus, offset = two_tone(mismatch, code, run["vdd"], TONE_DBM, 1, run["folder"] / "plus")
-    minus, _ = two_tone(mismatch, code, run["vdd"], TONE_DBM, -1, run["folder"] / "minus")
+    initial = offset_run.kick(mismatch, (code,), run["vdd"], run["folder"] / "probe")
+    plus, offset = two_tone(mismatch, code, run["vdd"], TONE_DBM, 1, run["folder"] / "plus", initial)
+    minus, _ = two_tone(mismatch, code, run["vdd"], TONE_DBM, -1, run["folder"] / "minus", initial)
     result = intercept(plus, minus, TONE_DBM)
 
     print(f"# trimmed IF offset over the record {offset * 1e3:.3f} mV")

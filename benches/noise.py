@@ -14,6 +14,7 @@ def main():
     devices = noise_run.bench_devices(cells, noise_run.OFF, noise_run.IBIAS)
     noise_run.find(devices, "bagel_gm", "xm3")
 
+    print(noise_run.lo_line())
     settled = noise_run.transient(header, devices, folder, "settle")
     result = noise_run.frozen_estimate(header, cells, devices, settled, noise_run.OFF, noise_run.IBIAS,
                                        folder / "phases")
@@ -31,6 +32,7 @@ def main():
     print(f"{label}, output noise from 10 kHz to 1 MHz")
     print(f"out_noise_uv = {estimate.out_noise_uv:.4f}")
     print("\n".join(noise_run.contributor_lines(estimate, f"{result.sources} source groups")))
+    print(noise_run.bounded_line(result))
     print("# M3 current averaged over the frozen phases, over the transient average")
     print(f"m3_current_ratio = {result.current_ratio:.4f}")
 
@@ -38,6 +40,8 @@ def main():
     print(f"# transient: the smaller switch's share of M3 at the worst of {len(settled.crossing_shares)} "
           f"gate crossings (OFF overlap at most {100 * overlap.OFF_SHARE_LIMIT:g}%)")
     print(f"crossing_share_pct = {100 * share:.4f}")
+    # The next three were the plan's tail targets (0.36 V, 10 kohm, 0.12 pF), which OFF overlap cannot
+    # hold at 2.44 GHz; they are retired and printed only.
     print("# transient: lowest tail voltage while one switch carries more than half of M3")
     print(f"tail_low_v = {settled.tail_low:.4f}")
     print(f"# bagel_gm alone, tail held at {settled.tail_low:.4f} V ({level_current * 1e3:.4f} mA): "

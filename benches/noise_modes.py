@@ -13,6 +13,7 @@ def summary(name, result):
     lines = [f"# LPTV estimate from {estimate.phase_count} frozen phases, {name} overlap: "
              f"DSB noise figure {estimate.nf_dsb_db:.3f} dB at 100 kHz"]
     lines += noise_run.contributor_lines(estimate, f"{name} overlap, contributors", CONTRIBUTOR_SHARE)
+    lines.append(noise_run.bounded_line(result, f"{name} overlap: "))
     shares = noise_phases.crossing_shares(result.settled.phases["g_p"], result.settled.phases["g_n"],
                                           *result.currents.T)
     lines += [f"# {name} overlap, frozen gate crossing at phase {k}: the smaller switch carries "
@@ -29,10 +30,10 @@ def main():
     # OFF overlap
     off_mode = noise_run.OFF
     off_devices = noise_run.bench_devices(cells, off_mode, noise_run.IBIAS)
+    print(noise_run.lo_line())
     off_settled = noise_run.transient(header, off_devices, folder / "off", "settle")
     off_share = off_settled.share(off_mode)
     print(f"# OFF overlap: crossing share {100 * off_share:.2f}%, supply {off_settled.supply_average * 1e3:.4f} mA")
-    overlap.check_mode("OFF mode", off_share, on=False)
 
     # ON reference at equal supply current
     reference = noise_run.search_on_reference(header, cells, folder / "on", run["vdd"], off_settled)
@@ -69,6 +70,8 @@ def main():
     print(f"on_current_ratio = {on.current_ratio:.4f}")
     print(f"# LPTV estimate, {band}, ON overlap less OFF overlap")
     print(f"advantage_db = {noise_run.decibels(on.estimate.out_noise_uv / off.estimate.out_noise_uv):.4f}")
+    # both modes are checked once every figure is printed
+    overlap.check_mode("OFF mode", off_share, on=False)
     overlap.check_mode("the ON reference", on_share, on=True)
 
 

@@ -23,6 +23,11 @@ RF_SIDE = ("xm3", "xmc", "xmb", "xmbc", "xmpb", "xmpv", "xrg", "xcc", "xcv")
 RF_SIDE_PREFIXES = ("xmv",)
 REFERENCE_SIDE = ("xmbl", "xmcopy", "xmcc", "xmpd", "xmps", "xmref")
 SOURCE_RESISTOR = "rrf"
+# The coherent sources that are counted by their mean square over phase, with no transfer
+# run, may add together at most this share of the part of the estimate known without
+# transfers (white and rf sources), at every IF frequency: 1e-5 of the noise power moves
+# out_noise_uv and nf_dsb_db by under half of their last printed digit.
+BOUND_SHARE = 1e-5
 
 PHASE_HEADER = "source,kind,freq_hz,onoise_v2_per_hz,h_re,h_im"
 RF_HEADER = "source,freq_hz,tail_a2_per_hz,is_source"
@@ -320,6 +325,35 @@ def terminals(device):
 
 def source_name(device, group):
     return f"{device.label} {group}"
+
+
+def bounded_sources(bounds, floor, share=BOUND_SHARE):
+    """Coherent sources that may be counted by their mean square over phase, smallest first.
+
+    bounds gives each candidate's mean square over phase on the IF grid, and floor
+    the part of the estimate that needs no transfer. The mean square is never below
+    the coherent average, so the estimate can only read high by what is returned,
+    and by at most `share` of the floor at any frequency.
+    """
+    floor = np.asarray(floor, dtype=float)
+    if floor.ndim != 1 or len(floor) == 0 or not np.all(np.isfinite(floor)) or np.any(floor <= 0):
+        raise NoiseBenchError("the floor of the estimate must be positive and finite at every frequency")
+    if not 0 <= share < 1:
+        raise NoiseBenchError(f"the bounded share must lie in 0 to 1, not {share}")
+    ratios = {}
+    for name, bound in bounds.items():
+        bound = np.asarray(bound, dtype=float)
+        if bound.shape != floor.shape or not np.all(np.isfinite(bound)) or np.any(bound < 0):
+            raise NoiseBenchError(f"{name}: the mean square must be finite and not negative on the floor's grid")
+        ratios[name] = bound / floor
+    chosen = []
+    added = np.zeros_like(floor)
+    for name in sorted(ratios, key=lambda name: (ratios[name].max(), name)):
+        if np.any(added + ratios[name] > share):
+            break
+        added += ratios[name]
+        chosen.append(name)
+    return chosen
 
 
 # estimator inputs

@@ -13,7 +13,10 @@ import lptv
 import measure
 from benches import extracted, noise_circuit, noise_phases, overlap, simulation
 
-STOP_PERIODS = 976                      # 400 ns, several times the 50 ns M3 gate bias settling
+# 400 ns from the operating point: M3's average current settles with the 80 ns of its gate bias
+# (XRG and XCC), and reads 0.66% high after 200 ns, 0.18% after 300 ns and 0.05% after 400 ns
+# against a 1.4 us run (tt, extracted core).
+STOP_PERIODS = 976
 WINDOW_PERIODS = 100
 HOLD_INDUCTANCE = "1k"
 IF_GRID = "dec 10 10k 1meg"
@@ -78,8 +81,9 @@ def bench_devices(cells, mode, ibias):
     if mode.on:
         devices = [device for device in devices
                    if device.block != "bagel_locm" or set(device.nodes) & set(GATES)]
-    devices += noise_circuit.flatten(cells, "lo_balun", {"lo_p": "lo_p", "lo_n": "lo_n", "vss": "0"},
-                                     ("lo",), "lo_balun")
+    lo = noise_circuit.flatten(cells, "lo_balun", {"lo_p": "lo_p", "lo_n": "lo_n", "vss": "0"}, ("lo",), "lo_balun")
+    power = lo_power()
+    devices += lo if power is None else with_lo_power(lo, power)
     devices += noise_circuit.flatten(cells, "baseband_load", {"if_p": "if_p", "if_n": "if_n", "vss": "0"},
                                      ("bb",), "baseband_load")
     stimulus = STIMULUS.replace("{ibias}", f"{ibias:.6e}")
@@ -88,6 +92,55 @@ def bench_devices(cells, mode, ibias):
     bench = noise_circuit.read_subcircuits(f".subckt stimulus\n{stimulus}\n.ends\n")
     check_transconductor(devices)
     return devices + noise_circuit.flatten(bench, "stimulus", {}, (), "stimulus")
+
+
+# LO drive
+
+LO_POWER_VARIABLE = "SIGNOFF_LO_DBM"
+LO_POWER_RANGE = (-10.0, 20.0)
+LO_SOURCE_RESISTANCE = 50.0
+
+
+def lo_power():
+    """Available LO power in dBm from the bench parameter lo_dbm, or None for the bench include's +6 dBm."""
+    text = os.environ.get(LO_POWER_VARIABLE, "").strip()
+    if not text:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise noise_phases.NoiseBenchError(f"{LO_POWER_VARIABLE}={text} is not a number") from None
+    if not LO_POWER_RANGE[0] <= value <= LO_POWER_RANGE[1]:
+        raise noise_phases.NoiseBenchError(f"{LO_POWER_VARIABLE}={text} is outside {LO_POWER_RANGE[0]:g} "
+                                           f"to {LO_POWER_RANGE[1]:g} dBm")
+    return value
+
+
+def lo_emf(dbm):
+    """Peak EMF of a source behind 50 ohm that has this power available: P = V^2 / (8 R)."""
+    return math.sqrt(8 * LO_SOURCE_RESISTANCE * 1e-3 * 10 ** (dbm / 10))
+
+
+def with_lo_power(devices, dbm):
+    """The balun's devices with its source's sine amplitude set to the EMF of dbm."""
+    sources = [device for device in devices if device.local == "vlo"]
+    if len(sources) != 1:
+        raise noise_phases.NoiseBenchError(f"{len(sources)} LO sources vlo in the balun, where one is expected")
+    pattern = re.compile(r"(sin\(\s*\S+\s+)(\S+)", re.IGNORECASE)
+    if len(pattern.findall(sources[0].parameters)) != 1:
+        raise noise_phases.NoiseBenchError(f"the LO source has no single sine: {sources[0].parameters}")
+    parameters = pattern.sub(lambda match: f"{match.group(1)}{lo_emf(dbm):.6f}", sources[0].parameters)
+    return [dataclasses.replace(device, parameters=parameters) if device is sources[0] else device
+            for device in devices]
+
+
+def lo_line():
+    """A comment line that names the LO drive of the run."""
+    power = lo_power()
+    if power is None:
+        return "# LO: +6 dBm available from 50 ohm, the bench include's source"
+    return (f"# LO: {power:+g} dBm available from 50 ohm ({lo_emf(power):.4f} V peak EMF), "
+            "from the bench parameter lo_dbm")
 
 
 def find(devices, block, local):
@@ -136,6 +189,7 @@ class Settled:
     replica_current: float = None
     time: np.ndarray = None
     wave: dict = None
+    solution: dict = None
 
     def share(self, mode):
         """The crossing least like the mode's claim."""
@@ -164,7 +218,7 @@ def transient(header, devices, folder, name, stop_periods=STOP_PERIODS, keep=())
         f"wrdata {name}_wave.txt {' '.join(vectors)}",
     ]
     deck = flat_deck("* BAGEL receive state with the LO running", header, devices, [], control)
-    simulation.run(deck, folder, name)
+    log = simulation.run(deck, folder, name)
 
     time, wave = measure.read_wrdata(pathlib.Path(folder) / f"{name}_wave.txt", vectors)
     start = stop - WINDOW_PERIODS / simulation.LO_FREQUENCY
@@ -187,15 +241,67 @@ def transient(header, devices, folder, name, stop_periods=STOP_PERIODS, keep=())
         replica_current=(measure.average(time, summed(feed), start, stop) if feed is not None else None),
         time=time if keep else None,
         wave={vector: wave[vector] for vector in keep} if keep else None,
+        solution=initial_solution(log),
     )
 
 
 # frozen phases
 
+# From the junction start, Newton's first pass on a frozen deck diverges, and dynamic gmin
+# stepping then took 200 to 500 iterations an operating point, so the frozen decks seed every
+# net with the settled transient's initial solution by .nodeset; Newton then takes about 8.
+NODESETS_A_LINE = 8
+# The transfer runs read only the IF; a noise run saves nothing under such a list.
+FROZEN_SAVE = "save v(if_p) v(if_n)"
+
+
+def initial_solution(log):
+    """{net: volts} of a transient's initial operating point as ngspice prints it, devices' own nodes left out."""
+    parts = log.split("Initial Transient Solution")
+    if len(parts) != 2:
+        raise noise_phases.NoiseBenchError("the transient log has no single initial solution")
+    values = {}
+    header = started = False
+    for line in parts[1].splitlines():
+        words = line.split()
+        if not started:
+            # the table starts under its 'Node Voltage' heading and that heading's rule
+            started = header and bool(words) and set(words[0]) == {"-"}
+            header = words[:2] == ["Node", "Voltage"]
+            continue
+        if not words or "#" in words[0]:
+            break
+        if len(words) != 2:
+            raise noise_phases.NoiseBenchError(f"'{line.strip()}' in the initial solution is not a net and a value")
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise noise_phases.NoiseBenchError(f"'{line.strip()}' in the initial solution has no number") from None
+        if not math.isfinite(value):
+            raise noise_phases.NoiseBenchError(f"{words[0]} is {words[1]} in the initial solution")
+        if "." not in words[0]:
+            values[words[0]] = value
+    if not values:
+        raise noise_phases.NoiseBenchError("the initial solution in the transient log has no nets")
+    return values
+
+
+def nodeset_lines(solution, held):
+    """.nodeset lines for every net of the solution that the deck does not hold."""
+    pairs = [f"v({net})={value:.7g}" for net, value in solution.items() if net not in held]
+    return [".nodeset " + " ".join(pairs[index:index + NODESETS_A_LINE])
+            for index in range(0, len(pairs), NODESETS_A_LINE)]
+
+
+def driven_nets(devices):
+    """Nets driven straight by a bench source, which are AC ground."""
+    return {device.nodes[0] for device in devices
+            if device.letter == "v" and device.nodes[1] == noise_circuit.GROUND}
+
+
 def injection_nets(devices):
     """Nets that a noise current flows into; nets driven straight by a bench source are AC ground."""
-    driven = {device.nodes[0] for device in devices
-              if device.letter == "v" and device.nodes[1] == noise_circuit.GROUND}
+    driven = driven_nets(devices)
     found = {}
     for device in devices:
         if device.block == extracted.CORE and extracted.is_wiring(device):
@@ -213,7 +319,7 @@ def hold_lines(settled, mode):
     held.update({net: np.full(noise_phases.PHASE_COUNT, value) for net, value in settled.if_average.items()})
     if not mode.on:
         held["vcm"] = settled.phases["vcm"]
-    extra = []
+    extra = nodeset_lines(settled.solution, held) if settled.solution else []
     for net in held:
         extra.append(f"Vhold_{net} hold_{net} 0 dc 0")
         extra.append(f"Lhold_{net} hold_{net} {net} {HOLD_INDUCTANCE}")
@@ -229,49 +335,63 @@ def crossing_phase(settled):
     return noise_phases.crossings(settled.phases["g_p"] - settled.phases["g_n"])[0]
 
 
-def phase_deck(header, devices, settled, mode, nets):
-    held, extra = hold_lines(settled, mode)
-    extra += [f"Iinject_{index} 0 {net} dc 0 ac 0" for index, net in enumerate(nets)]
+def injection(name, grid, stem):
+    """Control lines of one unit-current transfer to the differential IF, appended to stem.txt."""
+    return [
+        f"alter @{name}[acmag] = 1",
+        f"ac {grid}",
+        "let transfer = v(if_p) - v(if_n)",
+        f"wrdata {stem}.txt transfer",
+        f"alter @{name}[acmag] = 0",
+        "destroy all",
+    ]
 
+
+def noise_deck(header, devices, settled, mode):
+    """At each phase the noise run, the operating point and the tail's transfer; then the tail at a crossing."""
+    held, extra = hold_lines(settled, mode)
+    extra.append("Iinject_tail 0 tail dc 0 ac 0")
     m1, m2 = (find(devices, "bagel_switch", local) for local in SWITCHES)
     m3 = find(devices, "bagel_gm", "xm3")
     control = ["set filetype=ascii", "set appendwrite"]
     for k in range(noise_phases.PHASE_COUNT):
         control += hold_phase(held, k)
+        # the devices hold the noise run's operating point until the next analysis
         control += [
-            "op",
+            f"noise v(if_p,if_n) vrf {IF_GRID} 1",
             f"let current_m1 = {current_sum(m1)}",
             f"let current_m2 = {current_sum(m2)}",
             f"let current_m3 = {current_sum(m3)}",
             f"echo operating_point {k} $&current_m1 $&current_m2 $&current_m3",
-            f"noise v(if_p,if_n) vrf {IF_GRID} 1",
             "setplot noise1",
             f"write noise_{k:02d}.raw",
             "destroy all",
         ]
-        for index in range(len(nets)):
-            control += [
-                f"alter @iinject_{index}[acmag] = 1",
-                f"ac {IF_GRID}",
-                "let transfer = v(if_p) - v(if_n)",
-                f"wrdata transfer_{k:02d}.txt transfer",
-                f"alter @iinject_{index}[acmag] = 0",
-                "destroy all",
-            ]
+        control += injection("iinject_tail", IF_GRID, f"tail_{k:02d}")
 
     # tail impedance at the LO with the operating point of a crossing
-    tail = nets.index("tail")
     control += hold_phase(held, crossing_phase(settled))
     control += [
-        "op",
-        f"alter @iinject_{tail}[acmag] = 1",
+        "alter @iinject_tail[acmag] = 1",
         f"ac lin 1 {simulation.LO_FREQUENCY:.6e} {simulation.LO_FREQUENCY:.6e}",
         "let tail_real = real(v(tail))",
         "let tail_imaginary = imag(v(tail))",
         "echo tail_impedance $&tail_real $&tail_imaginary",
-        f"alter @iinject_{tail}[acmag] = 0",
+        "alter @iinject_tail[acmag] = 0",
     ]
-    return flat_deck("* BAGEL frozen LO phases", header, devices, extra, control)
+    return flat_deck("* BAGEL frozen LO phases, noise", header, devices, extra, control)
+
+
+def transfer_deck(header, devices, settled, mode, nets):
+    """At each phase the transfer from a unit current into each net to the differential IF."""
+    held, extra = hold_lines(settled, mode)
+    extra += [f"Iinject_{index} 0 {net} dc 0 ac 0" for index, net in enumerate(nets)]
+    control = ["set filetype=ascii", "set appendwrite", FROZEN_SAVE]
+    for k in range(noise_phases.PHASE_COUNT):
+        control += hold_phase(held, k)
+        for index in range(len(nets)):
+            control += injection(f"iinject_{index}", IF_GRID, f"transfer_{k:02d}")
+    return flat_deck("* BAGEL frozen LO phases, transfers", header, devices, extra, control)
 
 
 def echoed(log, key, count):
@@ -427,11 +547,23 @@ def phase_groups(folder, k, by_instance):
     return frequencies, noise_phases.device_groups(sources)
 
 
-def write_inputs(folder, devices, nets, voltages):
-    """Phase files and rf.csv; groups that are zero in every run are left out.
+@dataclass(frozen=True)
+class Source:
+    """One device's flicker or thermal group, with its density at each phase."""
 
-    voltages gives each held net's value at each phase, for the current of a resistor's 1/f source.
-    """
+    device: object
+    group: str
+    kind: str
+    densities: np.ndarray
+    tail_densities: np.ndarray = None
+
+    @property
+    def name(self):
+        return noise_phases.source_name(self.device, self.group)
+
+
+def read_sources(folder, devices):
+    """(IF grid, sources) from the phase noise runs and the transconductor run; groups zero in every run left out."""
     by_instance = {device.name: device for device in devices}
     runs = [phase_groups(folder, k, by_instance) for k in range(noise_phases.PHASE_COUNT)]
     frequencies, groups = runs[0][0], [own for _, own in runs]
@@ -440,12 +572,6 @@ def write_inputs(folder, devices, nets, voltages):
             raise noise_phases.NoiseBenchError(f"noise_{k:02d}.raw is on another grid than noise_00.raw")
         if {i: sorted(g) for i, g in own.items()} != {i: sorted(g) for i, g in groups[0].items()}:
             raise noise_phases.NoiseBenchError(f"noise_{k:02d}.raw has other sources than noise_00.raw")
-    transfers = [noise_phases.read_transfers(folder / f"transfer_{k:02d}.txt", len(nets), frequencies)
-                 for k in range(noise_phases.PHASE_COUNT)]
-    column = {net: index for index, net in enumerate(nets)}
-
-    def impedance(k, net):
-        return transfers[k][column[net]] if net in column else np.zeros(len(frequencies), dtype=complex)
 
     rf_if_frequencies, rf_if = noise_phases.noise_sources(*noise_phases.read_raw(folder / "rf_if.raw"))
     rf_lo_frequencies, rf_lo = noise_phases.noise_sources(*noise_phases.read_raw(folder / "rf_lo.raw"))
@@ -469,38 +595,102 @@ def write_inputs(folder, devices, nets, voltages):
                 tail_densities = np.concatenate([rf_if[instance][group], rf_lo[instance][group]])
             if not densities.any() and (tail_densities is None or not tail_densities.any()):
                 continue
-            sources.append((device, group, kind, densities, tail_densities))
+            sources.append(Source(device, group, kind, densities, tail_densities))
 
-    rf_devices = {device.name for device, _, kind, _, _ in sources if kind == "rf"}
+    rf_devices = {source.device.name for source in sources if source.kind == "rf"}
     absent = [device.label for device in devices
               if device.letter in "xr" and device.name not in rf_devices and rf_side(device)
               and not is_capacitor(device)]
     if absent:
         raise noise_phases.NoiseBenchError(f"RF-side devices without noise: {absent}")
+    return frequencies, sources
 
+
+def read_transfer_files(folder, stem, nets, frequencies):
+    """{net: transfer[phase, frequency]} from stem_00.txt to stem_63.txt, one block a net in the given order."""
+    phases = [noise_phases.read_transfers(pathlib.Path(folder) / f"{stem}_{k:02d}.txt", len(nets), frequencies)
+              for k in range(noise_phases.PHASE_COUNT)]
+    return {net: np.array([rows[index] for rows in phases]) for index, net in enumerate(nets)}
+
+
+def floor_density(sources, tail):
+    """The part of the estimate known without transfer runs: white sources and rf sources through the tail."""
+    count = tail.shape[1]
+    floor = np.zeros(count)
+    for source in sources:
+        if source.kind == "white":
+            floor += lptv.white_density(source.densities)
+        elif source.kind == "rf":
+            floor += lptv.rf_density(tail, source.tail_densities[:count], source.tail_densities[count],
+                                     source.tail_densities[count + 1])
+    return floor
+
+
+def bounded(sources, tail, voltages):
+    """Names of the coherent sources to count by their mean square; a resistor whose 1/f needs its drop is never one."""
+    candidates = {source.name: lptv.white_density(source.densities) for source in sources
+                  if source.kind == "coherent"
+                  and noise_phases.resistor_drops(source.device, source.group, voltages) is None}
+    return set(noise_phases.bounded_sources(candidates, floor_density(sources, tail)))
+
+
+def transfer_nets(devices, sources, bounded_names):
+    """Nets whose transfer the coherent sources left need, in injection order, the tail left out."""
+    wanted = set()
+    for source in sources:
+        if source.kind == "coherent" and source.name not in bounded_names:
+            wanted.update(noise_phases.terminals(source.device))
+    return [net for net in injection_nets(devices) if net in wanted and net != "tail"]
+
+
+def write_inputs(folder, devices, frequencies, sources, transfers, voltages, bounded_names=()):
+    """Phase files and rf.csv.
+
+    transfers gives the tail's and each needed net's transfer at every phase;
+    voltages gives each held net's value at each phase, for the current of a
+    resistor's 1/f source.
+    """
+    ground = driven_nets(devices) | {noise_circuit.GROUND}
+    zero = np.zeros((noise_phases.PHASE_COUNT, len(frequencies)), dtype=complex)
+
+    def impedance(net):
+        if net in transfers:
+            return transfers[net]
+        if net in ground:
+            return zero
+        raise noise_phases.NoiseBenchError(f"no transfer run into {net}")
+
+    if "tail" not in transfers:
+        raise noise_phases.NoiseBenchError("no transfer run into the tail")
     phases = range(noise_phases.PHASE_COUNT)
     own = []
-    for device, group, kind, densities, _ in sources:
-        a, b = noise_phases.terminals(device)
-        transfer = np.array([impedance(k, a) - impedance(k, b) for k in phases])
-        drops = noise_phases.resistor_drops(device, group, voltages)
-        if drops is not None:
-            densities = noise_phases.average_current_density(densities, transfer, drops)
-        own.append((noise_phases.source_name(device, group), kind, densities, transfer))
+    for source in sources:
+        kind = "bounded" if source.name in bounded_names else source.kind
+        if kind == "bounded" and source.kind != "coherent":
+            raise noise_phases.NoiseBenchError(f"{source.name} is {source.kind}, and only a coherent source is bounded")
+        densities = source.densities
+        transfer = zero
+        if kind == "coherent":
+            a, b = noise_phases.terminals(source.device)
+            transfer = impedance(a) - impedance(b)
+            drops = noise_phases.resistor_drops(source.device, source.group, voltages)
+            if drops is not None:
+                densities = noise_phases.average_current_density(densities, transfer, drops)
+        own.append((source.name, kind, densities, transfer))
     for k in phases:
-        rows = [("tail", "commutation", f, 0.0, h) for f, h in zip(frequencies, impedance(k, "tail"))]
+        rows = [("tail", "commutation", f, 0.0, h) for f, h in zip(frequencies, transfers["tail"][k])]
         for name, kind, densities, transfer in own:
             rows += [(name, kind, f, s, h) for f, s, h in zip(frequencies, densities[k], transfer[k])]
         noise_phases.write_phase_file(folder, k, rows)
 
     rf_rows = []
+    lo = simulation.LO_FREQUENCY
     grid = list(frequencies) + [lo, 3 * lo]
-    for device, group, kind, _, tail_densities in sources:
-        if kind != "rf":
+    for source in sources:
+        if source.kind != "rf":
             continue
-        flag = device.label == noise_phases.SOURCE_RESISTOR and group == "thermal"
-        name = noise_phases.source_name(device, group)
-        rf_rows += [(name, f, s, flag) for f, s in zip(grid, tail_densities)]
+        flag = source.device.label == noise_phases.SOURCE_RESISTOR and source.group == "thermal"
+        rf_rows += [(source.name, f, s, flag) for f, s in zip(grid, source.tail_densities)]
     noise_phases.write_rf_file(folder, rf_rows)
     return len(sources)
 
@@ -515,29 +705,41 @@ class Result:
     current_ratio: float
     sources: int
     tail_capacitance: float
+    bounded: int = 0
+    transfer_nets: int = 0
 
 
 def clear(folder):
-    for pattern in ("phase_*.csv", "rf.csv", "noise_*.raw", "transfer_*.txt", "rf_*.raw"):
+    for pattern in ("phase_*.csv", "rf.csv", "noise_*.raw", "transfer_*.txt", "tail_*.txt", "rf_*.raw"):
         for path in folder.glob(pattern):
             path.unlink()
 
 
 def frozen_estimate(header, cells, devices, settled, mode, ibias, folder):
-    """The 64 frozen phases and the transconductor run on a settled transient, then the estimator."""
+    """The 64 frozen phases and the transconductor run on a settled transient, then the estimator.
+
+    The noise runs and the tail's transfer come first; the transfers into other nets
+    are run only for the coherent sources that are not bounded by their mean square.
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     clear(folder)
-    nets = injection_nets(devices)
-    log = simulation.run(phase_deck(header, devices, settled, mode, nets), folder, "frozen")
+    log = simulation.run(noise_deck(header, devices, settled, mode), folder, "frozen")
     currents = operating_points(log)
     ratio = noise_phases.current_ratio(currents[:, 2], settled.m3_average)
-    tail = capacitance(*echoed(log, "tail_impedance", 2), simulation.LO_FREQUENCY)
+    tail_capacitance = capacitance(*echoed(log, "tail_impedance", 2), simulation.LO_FREQUENCY)
 
     simulation.run(rf_deck(header, cells, devices, settled, ibias), folder, "transconductor")
-    count = write_inputs(folder, devices, nets, settled.phases)
+    frequencies, sources = read_sources(folder, devices)
+    transfers = read_transfer_files(folder, "tail", ["tail"], frequencies)
+    small = bounded(sources, transfers["tail"], settled.phases)
+    nets = transfer_nets(devices, sources, small)
+    if nets:
+        simulation.run(transfer_deck(header, devices, settled, mode, nets), folder, "frozen_transfers")
+        transfers.update(read_transfer_files(folder, "transfer", nets, frequencies))
+    count = write_inputs(folder, devices, frequencies, sources, transfers, settled.phases, small)
     phases, rf = lptv.read_folder(folder)
-    return Result(lptv.estimate(phases, rf), settled, currents, ratio, count, tail)
+    return Result(lptv.estimate(phases, rf), settled, currents, ratio, count, tail_capacitance, len(small), len(nets))
 
 
 def by_device(rows):
@@ -572,6 +774,13 @@ def contributor_lines(estimate, title, smallest=1e-4):
     return lines
 
 
+def bounded_line(result, title=""):
+    """A comment line on the sources counted by their mean square and the transfer runs made."""
+    return (f"# {title}{result.bounded} coherent sources counted by their mean square over phase, "
+            f"together at most {100 * noise_phases.BOUND_SHARE:g}% of the estimate; transfers run into "
+            f"{result.transfer_nets} nets and the tail")
+
+
 def decibels(ratio):
     if not (math.isfinite(ratio) and ratio > 0):
         raise noise_phases.NoiseBenchError(f"cannot take {ratio} in dB")
@@ -592,11 +801,16 @@ def run_bench(main, name):
 
 ON_TARGET_SHARE = 0.30
 SHARE_TOLERANCE = 0.04
-VCM_STEP = 0.1
+VCM_STEP = 0.05
 VCM_STEPS = 4
 ON_VCM_ABOVE_SUPPLY = 0.3
 CURRENT_TOLERANCE = 0.01
 CURRENT_STEPS = 4
+# First guesses, from the ON reference at tt (extracted core): vcm 40 mV above vdd, and
+# ibias at 0.872 of nominal, where the mixer draws OFF overlap's supply current, since M3
+# has more headroom in ON overlap. The search corrects both, so a guess only saves transients.
+ON_VCM_GUESS_ABOVE_SUPPLY = 0.04
+ON_IBIAS_GUESS = 0.872
 
 
 @dataclass(frozen=True)
@@ -611,15 +825,29 @@ class Reference:
     current_error: float
 
 
-def search_on_reference(header, cells, folder, vdd, off_settled, say=print):
-    """ON overlap at equal supply current: vcm at nominal ibias first, then ibias by secant steps.
+def on_guess(vdd):
+    """The ON reference's first vcm and ibias, which the search starts from."""
+    return min(vdd + ON_VCM_GUESS_ABOVE_SUPPLY, vdd + ON_VCM_ABOVE_SUPPLY - VCM_STEP), IBIAS * ON_IBIAS_GUESS
+
+
+def search_on_reference(header, cells, folder, vdd, off_settled, say=print, first=None):
+    """ON overlap at equal supply current: vcm at the guessed ibias first, then ibias by secant steps.
 
     vcm is aimed at a crossing share of 30%, above the 25% that defines ON overlap,
     so that the ibias steps after it do not push the reference out of the mode. The
-    caller checks the mode once it has printed the reference's figures.
+    caller checks the mode once it has printed the reference's figures. first, as
+    (devices, settled), is a run that the caller has made at on_guess(vdd); the search
+    takes it as its first transient.
     """
     folder = pathlib.Path(folder)
     runs = []
+    vcm_guess, guess = on_guess(vdd)
+    shares = {}
+    if first is not None:
+        devices, settled = first
+        mode = Mode("on", vcm_guess)
+        runs.append((mode, guess, devices, settled))
+        shares[vcm_guess] = settled.share(mode)
 
     def settle(vcm, ibias):
         mode = Mode("on", vcm)
@@ -631,15 +859,17 @@ def search_on_reference(header, cells, folder, vdd, off_settled, say=print):
         return runs[-1]
 
     def share_at(vcm):
-        mode, _, _, settled = settle(vcm, IBIAS)
-        return settled.share(mode)
+        if vcm not in shares:
+            mode, _, _, settled = settle(vcm, guess)
+            shares[vcm] = settled.share(mode)
+        return shares[vcm]
 
     # The ON reference needs vcm up to 0.3 V above vdd: its tail, near 0.12 pF once the cascode
     # saturates, follows the gates only when they swing high. Only the bench drives this level,
     # and its gates then peak near 1.9 V, which the IP's own OFF bias never does.
     highest = vdd + ON_VCM_ABOVE_SUPPLY
-    first = min(max(round(0.5 * vdd, 3), float(np.mean(off_settled.phases["vcm"])) + VCM_STEP), highest - VCM_STEP)
-    tried = overlap.secant_search(share_at, first, first + VCM_STEP, ON_TARGET_SHARE, SHARE_TOLERANCE,
+    second = vcm_guess + VCM_STEP if share_at(vcm_guess) < ON_TARGET_SHARE else vcm_guess - VCM_STEP
+    tried = overlap.secant_search(share_at, vcm_guess, second, ON_TARGET_SHARE, SHARE_TOLERANCE,
                                   VCM_STEPS, (0.0, highest))
     if any(share >= overlap.ON_SHARE_LIMIT for _, share in tried):
         vcm, _ = overlap.nearest(tried, ON_TARGET_SHARE, lambda share: share >= overlap.ON_SHARE_LIMIT)
@@ -648,19 +878,19 @@ def search_on_reference(header, cells, folder, vdd, off_settled, say=print):
         vcm, _ = max(tried, key=lambda point: point[1])
 
     target = off_settled.supply_average
-    nominal = next(run for run in runs if run[0].vcm == vcm and run[1] == IBIAS)
+    nominal = next(run for run in runs if run[0].vcm == vcm and run[1] == guess)
 
     def supply_at(ibias):
-        if ibias == IBIAS:
+        if ibias == guess:
             return nominal[3].supply_average
         return settle(vcm, ibias)[3].supply_average
 
     # supply current is nearly proportional to ibias, which mirrors into every branch
-    second = IBIAS * target / nominal[3].supply_average
+    second = guess * target / nominal[3].supply_average
     if abs(nominal[3].supply_average / target - 1) <= CURRENT_TOLERANCE / 2:
-        chosen = IBIAS
+        chosen = guess
     else:
-        currents = overlap.secant_search(supply_at, IBIAS, second, target, CURRENT_TOLERANCE / 2 * target,
+        currents = overlap.secant_search(supply_at, guess, second, target, CURRENT_TOLERANCE / 2 * target,
                                          CURRENT_STEPS, (0.5 * IBIAS, 1.5 * IBIAS))
         chosen, _ = overlap.nearest(currents, target)
     mode, ibias, devices, settled = next(run for run in runs if run[0].vcm == vcm and run[1] == chosen)

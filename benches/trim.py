@@ -2,6 +2,8 @@
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
 from benches import comparator_offset, model_run, offset_run, simulation  # noqa: E402
@@ -11,64 +13,72 @@ CODES = (32, 31, 0, 63)
 PROBES = ("v(xdut.xcomp.fp)", "v(xdut.xcomp.fn)")
 
 
-def offsets(folder, codes):
-    time, wave = measure.read_wrdata(folder / "offset_wave.txt",
-                                     ["v(if_p)", "v(if_n)", *PROBES])
-    differential = wave["v(if_p)"] - wave["v(if_n)"]
-    levels = {code: measure.average(time, differential, start, stop)
-              for code, start, stop in offset_run.windows(codes)}
-    return time, wave, levels
-
-
 def centre_common_mode(time, wave, codes):
-    """IF common mode at the DAC centre: the mean over the windows of codes 31 and 32."""
-    common = 0.5 * (wave["v(if_p)"] + wave["v(if_n)"])
-    values = [measure.average(time, common, start, stop)
-              for code, start, stop in offset_run.windows(codes) if code in (31, 32)]
-    if len(values) != 2:
-        raise measure.MeasureError("the offset run has no window for code 31 or 32")
-    return 0.5 * sum(values)
+    """IF common mode at the DAC centre: the mean of codes 31 and 32."""
+    if 31 not in codes or 32 not in codes:
+        raise measure.MeasureError("the offset run has no level for code 31 or 32")
+    levels = offset_run.levels(time, wave, codes)
+    return 0.5 * (levels.common_mode[31] + levels.common_mode[32])
 
 
 def lowest_node(time, wave, codes):
-    """The lowest IF node's average over the code windows: the headroom at the DAC's end codes."""
-    return min(measure.average(time, wave[node], start, stop)
-               for _, start, stop in offset_run.windows(codes) for node in ("v(if_p)", "v(if_n)"))
+    """The lowest settled IF node at any code: the headroom at the DAC's end codes."""
+    levels = offset_run.levels(time, wave, codes)
+    return min(levels.node(code, name) for code in codes for name in offset_run.NODES)
 
 
-def figures(levels):
+def figures(differential):
     """Offset at the DAC centre, the LSB, and the margin on the side the offset needs."""
-    step = levels[31] - levels[32]
-    offset = 0.5 * (levels[31] + levels[32])
-    margin = -levels[63] if offset >= 0 else levels[0]
+    step = differential[31] - differential[32]
+    offset = 0.5 * (differential[31] + differential[32])
+    margin = -differential[63] if offset >= 0 else differential[0]
     return offset, step, margin
+
+
+def ripple(time, wave, start, stop):
+    """LO tone at the comparator inputs from start to stop, with the IF's settling ramp taken out."""
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 4:
+        raise measure.MeasureError("the ripple windows hold no waveform")
+    comparator = wave[PROBES[0]] - wave[PROBES[1]]
+    trend = np.polyfit(time[inside] - start, comparator[inside], 1)
+    detrended = comparator - np.polyval(trend, time - start)
+    amplitude, _ = measure.tone(time, detrended, measure.LO_FREQUENCY, start, stop)
+    return amplitude
+
+
+def typical_draw(run, header):
+    """The typical draw carries only the nbias reference row: the operating point alone."""
+    reference = comparator_offset.reference(header, run["vdd"], run["folder"])
+    print(f"nbias_current_ua = {reference * 1e6:.4f}", flush=True)
 
 
 def main():
     run = simulation.corner()
     header = pathlib.Path(run["header"]).read_text()
-    deck = offset_run.deck(header, CODES, run["vdd"], PROBES)
-    offset_log = simulation.run(deck, run["folder"], "offset")
-    time, wave, levels = offsets(run["folder"], CODES)
-    offset, step, margin = figures(levels)
+    if run["seed"] is None:
+        typical_draw(run, header)
+        return
 
+    offsets = offset_run.run(header, CODES, run["vdd"], run["folder"], PROBES)
+    levels = offsets.levels
+    offset, step, margin = figures(levels.differential)
     _, start, stop = offset_run.windows(CODES)[0]
-    comparator = wave[PROBES[0]] - wave[PROBES[1]]
-    ripple, _ = measure.tone(time, comparator, measure.LO_FREQUENCY, start, stop)
+    ripple_amplitude = ripple(offsets.time, offsets.wave, start, stop)
 
     for code in CODES:
-        print(f"# IF differential at code {code}: {levels[code] * 1e3:.3f} mV")
+        print(f"# IF differential at code {code}: {levels.differential[code] * 1e3:.3f} mV")
     print(f"# signed pre-trim offset {offset * 1e3:.3f} mV")
     print(f"pretrim_offset_mv = {abs(offset) * 1e3:.4f}")
     print(f"dac_lsb_mv = {step * 1e3:.4f}")
     print(f"range_margin_mv = {margin * 1e3:.4f}")
-    print(f"ripple_mv = {ripple * 1e3:.4f}")
-    low = lowest_node(time, wave, CODES)
+    print(f"ripple_mv = {ripple_amplitude * 1e3:.4f}")
+    low = lowest_node(offsets.time, offsets.wave, CODES)
     print(f"if_low_v = {low:.4f}", flush=True)
 
     # comparator, same draw, IF held at both common modes
-    centre = centre_common_mode(time, wave, CODES)
-    results, reference = comparator_offset.run(header, run["vdd"], (centre, low), run["folder"], offset_log)
+    centre = centre_common_mode(offsets.time, offsets.wave, CODES)
+    results, reference = comparator_offset.run(header, run["vdd"], (centre, low), run["folder"], offsets.log)
     for name, common_mode, (threshold, width) in zip(("centre", "end"), (centre, low), results):
         print(f"# comparator threshold at the {name} common mode {common_mode:.4f} V: "
               f"{threshold * 1e3:.4f} mV, bracket {width * 1e6:.1f} uV")

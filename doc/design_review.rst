@@ -284,3 +284,85 @@ One reviewer with no part in the change got the specification and the changed pl
      - The gain bench at every corner; model_gain builds the model's gain from block runs (H2, J1 below).
 
 Checked and found sound by the reviewer: the bias chain's headroom at ss_cold, start-up and the stability of the cascoded diode loop (no self-biased block), the LO drive and coupling corner, the IF bandwidth, the IF common mode at ss_cold and at an end code, the supply current, and the bias resistors' noise.
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The design was reviewed when the drawn core, the model, the SAR's benches and flow and the datasheet had landed: a clean-clone CI run, a reading of the netlists, benches, pending list and documents, and transients of the gate_transfer bench on copies of the schematic at tt. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - OFF overlap does not beat ON overlap at 2.44 GHz: the transient gate-to-IF transfer of OFF mode is above the ON reference's at equal supply current at every LO drive, with and without the cascode, and at every switch width tried (-4.7 to -17.2 dB on copies of the schematic at tt). OFF mode's transient transfer is 2.5 to 4.1 times its frozen value, ON's 1.0 to 1.7 times.
+     - high
+     - noise_advantage and its stretch are recorded out of reach with three attempt records, and gate_advantage with three of its own (doc/attempts). The map is a make target outside CI. The plan's tail targets (0.36 V, 10 kohm, 0.12 pF) are retired: the noise bench prints them, and they are no longer pending. ON mode is the next part of the design and is not built yet (signoff/pending).
+     - ``make overlap_map`` on the schematic at tt (doc/overlap_map.md and its plot): wherever both modes met their definitions, the ON reference passed less switch gate signal in transient, by 3.24 dB at LO +12 dBm to 12.58 dB without the cascode at +10 dBm, and 7.90 dB at the benches' +6 dBm; OFF mode's transient transfer is 1.7 to 4.7 times its frozen value, ON's 1.2 to 1.7 times. The map differs from the scratch figures above by up to 6.3 dB (+12 dBm: -3.24 against -9.5 dB) and reads the ON share at +10 dBm as 34.3%; its table lists each difference. The records doc/attempts/noise_advantage_1.md to _3.md and gate_advantage_1.md to _3.md, each with both modes' shares and transfers by both methods.
+   * - H2
+     - The model's gain agreement could not fail: gm cancelled in GAIN = (2/pi) gm eta R_L, so error_db compared two transistor runs of one circuit.
+     - high
+     - G_c from bagel_gm, bagel_switch and bagel_locm together with the IF held, R_eff from bagel_load in parallel with the pair's and the DAC's output resistances, C_IF from the blocks; bagel_model forms GAIN = G_c R_eff and its pole (design notes, "The model's gain agreement could not fail").
+     - model_gain_agreement at every corner: error_db 0.091, 0.069 and 0.044 dB at tt, ss_cold and ff_hot (``signoff sim model_gain``, extracted core). The planted fault model_gain_commutation_factor takes 2/pi twice in the model's gain equation and reads 4.01 dB at tt.
+   * - H3
+     - Two pending reasons were not true: the gate_advantage attempts were quoted against one ON figure rather than their own ON runs, and comparator_offset claimed the trimmed offset held for sample 10, which the system bench never calibrates.
+     - medium
+     - Each attempt is given as a pair of OFF and ON figures from its own run; the comparator rows cite the model's trimmed-offset row for sample 10.
+     - signoff/pending was read row by row against the records in doc/attempts, the map and the final whole run's figures before the final commit; the gate_advantage attempts are given as OFF and ON pairs from their own runs, and the comparator rows cite model_trimmed_offset for sample 10.
+   * - H4
+     - The crossing table came from an older circuit, and model_trimmed_offset read "not measured" in 10 of 10 runs with no pending row.
+     - medium
+     - make crossings reruns on the present design; a row missed or not measured there is mended or listed.
+     - ``make crossings`` on the extracted core with the model in place and the enlarged comparator (doc/crossings.md, doc/clock_delay.md): every row met at the five crossing corners, the thinnest conversion gain at ff_hot_low (8.46 dB); model_trimmed_offset reads in all 10 runs, at most 2.29 mV. Its first run failed one trim sample on a comparator search bug, which is mended and kept as a test case (design notes, "Crossing corners").
+   * - H5
+     - CI could not land on a 2-core machine: 248 CPU-minutes and 41 minutes on 8 cores.
+     - high
+     - 120 CPU-minutes for the specification's part and 30 minutes on 8 cores: a 1.1 us gain window without the 0.5 MHz tone, seed searches and trim runs from the operating point, shorter noise transients and ON searches, planted faults on short rows, and a stall watch on the SAR flow.
+     - The README's CPU table from the final whole run on a clean clone, timed as a whole with /usr/bin/time; the budget is not met, and ci_cpu_budget in signoff/pending gives the measured figures.
+
+Lesser findings of the same review, and what covers them now:
+
+- The switch_tail block bench held the gates at 0.52 V at every corner. It now holds them at that corner's replica vcm from an operating point of bagel_locm (0.585, 0.709 and 0.438 V at tt, ss_cold and ff_hot), where the tail capacitance reads 37.70, 39.26 and 36.94 fF (``signoff sim signoff/bagel_switch.toml switch_tail``, extracted pair).
+- This page said nothing was drawn and that the clock-delay run was not written; the intro, R1, R8, C1, C5, F1 and V6 now say what stands. doc/clock_delay.md is the generated table of ``make clock_delay``.
+- The design note on IIP2 said it was not resolved while the README gave a figure; the note now gives what resolves IM2 above the floor and its run. The iip2 bench resolves IM2 28.7 uV against a 0.74 uV floor and reads 37.10 dBm at tt (``signoff sim iip2 --corner tt``, extracted core).
+- The datasheet and README disagreed in the last digit of gate_advantage; both now give the final run's figure to the same digits.
+
+Review of the plan for modes and the I/Q pair
+---------------------------------------------
+
+One reviewer with no part in the change got the specification, the changed plan for an ON-overlap mode and an I/Q pair, the limits and the earlier findings, and worked cases through them by hand and with short decks on the schematics at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - J1
+     - A switching loss from an ideal current-fed tail reads eta 0.98 at every corner against 0.66 to 0.84 in the top cell, since OFF mode loses gain where the transconductor collapses at each crossing; R_L alone is 4 to 6% above the IF resistance with the pair and the DAC. The model would read 1.9 to 3.9 dB high.
+     - high
+     - G_c from the three blocks together with the IF held; R_eff as the load in parallel with the pair's and the DAC's output resistances from their own runs; gm alone printed only.
+     - model_blocks at every corner (extracted core): G_c 6.819, 8.816 and 5.722 mS, R_eff 543.4, 595.3 and 496.9 ohm, C_IF 29.31, 31.93 and 26.66 pF a side, so the model's gain is 11.333, 14.339 and 9.046 dB against the transistors' 11.425, 14.270 and 9.090 dB at tt, ss_cold and ff_hot (``signoff sim model_gain``). The planted fault coupling_capacitor_width moves the model's own gain to 6.65, 10.39 and 2.61 dB, and model_conversion_gain catches it at tt and ff_hot.
+   * - J2
+     - Image rejection of 30 dB fails on M3's bias mismatch: two bagel_gm instances at 20 seeds give 21.2 dB at worst.
+     - high
+     - The row is 25 dB for the worst of 20 seeds at tt, 30 dB the aim; a larger or shared reference for M3 is the first lever.
+     - Not built yet: bagel_iq stands in signoff/pending.
+   * - J3
+     - iq_image as first worded could not fail: one single-block deck per channel gives both channels the same draw.
+     - medium
+     - Both channels are drawn in one deck per seed.
+     - Not built yet: bagel_iq stands in signoff/pending.
+   * - J4
+     - 120 CPU-minutes could not hold the plan's benches at 2.4 CPU-minutes per simulated microsecond.
+     - high
+     - 150 CPU-minutes in all and 120 for the specification's part; ON mode's and iq_gain's other corners in make targets; a 1.1 us gain window; seed searches from short runs at the operating point; 20 ps steps only where shown not to move a figure.
+     - The README's CPU table from the final whole run on a clean clone, timed as a whole with /usr/bin/time; the budget is not met, and ci_cpu_budget in signoff/pending gives the measured figures.

@@ -26,6 +26,10 @@ kind
     ``coherent``: flicker noise and band-limited noise (the rhigh gate
     resistors behind their coupling caps), whose signed transfer is
     averaged over phase before squaring.
+    ``bounded``: a coherent source too small to need its transfer run,
+    counted by its mean square over phase like a white one. That is
+    never less than its coherent average, so the estimate can only
+    read high by it.
     ``rf``: a source on the RF side (the 50 ohm source, M3's channel, the
     M3 gate resistor, the bias diode). Its rows are listed so that nothing
     is counted twice or dropped, but its density comes from rf.csv.
@@ -39,7 +43,9 @@ onoise_v2_per_hz
     phase, in V^2/Hz, from the .noise run.
 h_re, h_im
     The complex transfer in ohm (V/A) from a unit current across the
-    source to the differential IF at this phase, from the .ac run.
+    source to the differential IF at this phase, from the .ac run. Only
+    the coherent and commutation rules read it; the noise bench writes
+    0 on white, bounded and rf rows.
 
 rf.csv has the header line::
 
@@ -62,7 +68,7 @@ Rules
 At each IF frequency f, with H_s(k, f) the transfer and S_s(k, f) the
 output density of source s at phase k:
 
-- white: mean over k of S_s(k, f).
+- white and bounded: mean over k of S_s(k, f).
 - coherent: | mean over k of H_s / |H_s| sqrt(S_s) |^2, where a zero
   transfer adds nothing.
 - rf: with the harmonic transfers of the commutation,

@@ -82,7 +82,7 @@ def estimate(phases, rf, spot_frequency=SPOT_FREQUENCY, band=BAND):
 
     contributions = {}
     for source, kind in phases.kinds.items():
-        if kind == "white":
+        if kind in ("white", "bounded"):
             contributions[source] = white_density(phases.density[source])
         elif kind == "coherent":
             contributions[source] = coherent_density(phases.density[source], phases.transfer[source])

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 PHASE_COUNT = 64
-KINDS = ("white", "coherent", "rf", "commutation")
+KINDS = ("white", "coherent", "bounded", "rf", "commutation")
 GRID_TOLERANCE = 1e-6
 LO_FREQUENCY = 2.44e9
 

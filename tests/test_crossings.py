@@ -28,8 +28,39 @@ def test_nominal_figures_and_row_verdicts_are_read():
 
 def test_a_corner_without_figures_reads_failed():
     figures, rows = crossings.parse(OUTPUT)
-    text = crossings.table(figures, rows, ("ss_hot_low", "ff_cold_high"), ("gain",))
+    text = crossings.table(figures, rows, ("ss_hot_low", "ff_cold_high"), ("gain",), ["bagel_comp", "bagel_locm"])
     assert "| cg_db | 9.5 | failed |" in text
+
+
+# what the figures come from
+
+EXTRACTED = "Not a sign-off. Schematic of bagel_locm, bagel_comp; runs in build/crossings/gain/spec\n"
+SCHEMATIC = ("Not a sign-off. Schematic of bagel_gm, bagel_switch, bagel_load, bagel_locm, bagel_trimdac and 1 more; "
+             "runs in build/crossings/gain/spec\n")
+
+
+def test_extracted_core_is_named_in_the_table():
+    cells = crossings.schematic_cells(OUTPUT + EXTRACTED + EXTRACTED.replace("gain", "trim"))
+    assert cells == ["bagel_comp", "bagel_locm"]
+    figures, rows = crossings.parse(OUTPUT)
+    text = crossings.table(figures, rows, ("ss_hot_low",), ("gain",), cells)
+    assert "from the extracted core" in text and "bagel_comp and bagel_locm from their schematics" in text
+
+
+def test_schematic_core_is_named_in_the_table():
+    cells = crossings.schematic_cells(SCHEMATIC)
+    assert "bagel_gm" in cells
+    assert crossings.source(cells).startswith("the schematic core")
+    assert "extracted" not in crossings.source(cells)
+
+
+def test_runs_that_disagree_or_do_not_say_fail():
+    with pytest.raises(crossings.CrossingsError):
+        crossings.schematic_cells(OUTPUT)
+    with pytest.raises(crossings.CrossingsError):
+        crossings.schematic_cells(EXTRACTED + SCHEMATIC)
+    with pytest.raises(crossings.CrossingsError):
+        crossings.schematic_cells(EXTRACTED.replace("bagel_comp", "bagel_comp and 2 more"))
 
 
 def test_garbled_figure_fails():

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import iip2, simulation
+from benches import iip2, offset_run, simulation
 from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -189,3 +189,28 @@ def test_inverted_deck_differs_only_in_the_tones(monkeypatch):
     for a, b in changed:
         assert a.startswith("Vtone") and f"sin(0 {iip2.emf(-30):.6e}" in a
         assert b == a.replace("sin(0 ", "sin(0 -")
+
+
+def test_deck_starts_the_slow_nodes_and_steps_with_the_offset_run(monkeypatch):
+    monkeypatch.setattr(simulation, "netlist", lambda header, extra=(): "* models and cells")
+    text = iip2.deck("", 29, 1.2, -30.0, 1, {"v(xdut.xcore.xgm_vcas)": 0.844155})
+    assert ".ic v(xdut.xcore.xgm_vcas)=0.844155" in text
+    assert ".ic" not in iip2.deck("", 29, 1.2, -30.0, 1)
+    line = next(line for line in text.splitlines() if line.startswith("tran "))
+    step, stop, _, largest = line.split()[1:]
+    assert float(step) == float(largest) == pytest.approx(offset_run.TIME_STEP, rel=1e-6)
+    assert float(stop) > iip2.WINDOW[1]
+
+
+def test_trim_levels_are_the_offset_run_at_the_trim_codes(monkeypatch, tmp_path):
+    asked = {}
+
+    class Result:
+        levels = type("Levels", (), {"differential": {32: 1e-3, 31: 2e-3, 0: 40e-3, 63: -38e-3}})
+
+    def run(header, codes, vdd, folder, probes=(), done=True, count=None):
+        asked.update(codes=codes, count=count)
+        return Result
+    monkeypatch.setattr(iip2.offset_run, "run", run)
+    assert iip2.trim_levels("", 1.2, tmp_path)[63] == -38e-3
+    assert asked == {"codes": iip2.TRIM_CODES, "count": None}

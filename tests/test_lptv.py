@@ -84,6 +84,22 @@ def test_alternating_sign_cancels_coherently_but_not_in_mean_square(tmp_path):
     assert np.allclose(result.contributions["alternating_white"], density, rtol=1e-12, atol=0)
 
 
+def test_bounded_source_counts_its_mean_square_and_ignores_its_transfer(tmp_path):
+    # density 1 at even phases and 3 at odd ones, alternating sign: coherent near zero, bounded the mean 2
+    density = cases.FOUR_KT * R
+
+    def rows(k, f):
+        own = density * (1 if k % 2 == 0 else 3)
+        sign = 1 if k % 2 == 0 else -1
+        return [("small_flicker", "bounded", f, own, 0j),
+                ("same_flicker", "coherent", f, own, sign * R + 0j)]
+
+    result = estimate(*read_folder(write_case(tmp_path, rows)))
+    assert result.kinds["small_flicker"] == "bounded"
+    assert np.allclose(result.contributions["small_flicker"], 2 * density, rtol=1e-12, atol=0)
+    assert np.all(result.contributions["same_flicker"] < result.contributions["small_flicker"])
+
+
 def test_rules_on_arrays():
     density = np.full((K, 3), 2.0)
     transfer = np.where(np.arange(K) < 16, 5.0, 0.0)[:, None] * np.ones((1, 3))

@@ -361,7 +361,8 @@ def test_matched_current_within_and_beyond_the_tolerance():
 
 # estimator inputs from simulator files
 
-def test_write_inputs_known_commutator(tmp_path):
+def commutator_case(tmp_path):
+    """Noise runs of a small bench whose transfers are known: rf 0, if_p 700, tail +-600, g_p 5000 or 1000."""
     grid = np.array([1e4, 1e5, 1e6])
     devices = [
         device("vdd", "stimulus", ("vdd", "0"), ""),
@@ -373,20 +374,14 @@ def test_write_inputs_known_commutator(tmp_path):
         device("xlocm_xrp", "bagel_locm", ("vcm", "g_p", "0"), "rhigh"),
         device("xcore_gm_xm3", "bagel_gm", ("tail", "gate", "0", "0"), "sg13_lv_nmos"),
     ]
-    nets = noise_run.injection_nets(devices)
-    assert nets == ["rf", "if_p", "tail", "g_p"]
-
-    # injection at each net: rf 0, if_p 700, tail +-600, g_p 5000 or 1000
     flicker = 1e-22
     load = FOUR_KT / 750
     gate = FOUR_KT / 20e3
+    impedances = []
     for k in range(K):
         upper = k < K // 2
         z = {"rf": 0.0, "if_p": 700.0, "tail": 600.0 if upper else -600.0, "g_p": 5000.0 if upper else 1000.0}
-        rows = []
-        for net in nets:
-            rows += [f"{f:.10e} {z[net]:.10e} 0" for f in grid]
-        (tmp_path / f"transfer_{k:02d}.txt").write_text("\n".join(rows) + "\n")
+        impedances.append(z)
         switch = (z["if_p"] - z["tail"]) ** 2 * flicker
         densities = {
             "onoise_n.xcore_sw_xm1.nsg13_lv_nmos": {"flicker": switch},
@@ -396,24 +391,88 @@ def test_write_inputs_known_commutator(tmp_path):
             "onoise_rrf": {"thermal": 1e-17, "1overf": 0.0},
         }
         write_noise_raw(tmp_path / f"noise_{k:02d}.raw", grid, densities)
+        (tmp_path / f"tail_{k:02d}.txt").write_text(
+            "\n".join(f"{f:.10e} {z['tail']:.10e} 0" for f in grid) + "\n")
     rf = {"onoise_n.xcore_gm_xm3.nsg13_lv_nmos": {"idid": 2e-22},
           "onoise_rrf": {"thermal": 1e-22, "1overf": 0.0}}
     write_noise_raw(tmp_path / "rf_if.raw", grid, rf)
     write_noise_raw(tmp_path / "rf_lo.raw", np.array([LO, 3 * LO]), rf)
+    return devices, grid, impedances, dict(flicker=flicker, load=load, gate=gate)
 
-    assert noise_run.write_inputs(tmp_path, devices, nets, {}) == 5
+
+def write_transfers(folder, nets, grid, impedances):
+    for k, z in enumerate(impedances):
+        rows = [f"{f:.10e} {z[net]:.10e} 0" for net in nets for f in grid]
+        (folder / f"transfer_{k:02d}.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_write_inputs_known_commutator(tmp_path):
+    devices, grid, impedances, case = commutator_case(tmp_path)
+    assert noise_run.injection_nets(devices) == ["rf", "if_p", "tail", "g_p"]
+    frequencies, sources = noise_run.read_sources(tmp_path, devices)
+    assert {source.name: source.kind for source in sources} == {
+        "core/sw/xm1 flicker": "coherent", "core/load/xrp thermal": "white", "locm/xrp thermal": "coherent",
+        "core/gm/xm3 thermal": "rf", "rrf thermal": "rf"}
+    # the estimate reads the transfers of the coherent sources only, never rf's
+    nets = noise_run.transfer_nets(devices, sources, set())
+    assert nets == ["if_p", "g_p"]
+    write_transfers(tmp_path, nets, grid, impedances)
+    transfers = noise_run.read_transfer_files(tmp_path, "tail", ["tail"], frequencies)
+    transfers.update(noise_run.read_transfer_files(tmp_path, "transfer", nets, frequencies))
+    assert noise_run.write_inputs(tmp_path, devices, frequencies, sources, transfers, {}) == 5
+
     result = lptv.estimate(*lptv.read_folder(tmp_path))
     spot = 1
     contributions = {source: density[spot] for source, density in result.contributions.items()}
-    assert contributions["core/sw/xm1 flicker"] == pytest.approx(700**2 * flicker, rel=1e-9)
-    assert contributions["core/load/xrp thermal"] == pytest.approx(700**2 * load, rel=1e-9)
-    assert contributions["locm/xrp thermal"] == pytest.approx(3000**2 * gate, rel=1e-9)
+    assert contributions["core/sw/xm1 flicker"] == pytest.approx(700**2 * case["flicker"], rel=1e-9)
+    assert contributions["core/load/xrp thermal"] == pytest.approx(700**2 * case["load"], rel=1e-9)
+    assert contributions["locm/xrp thermal"] == pytest.approx(3000**2 * case["gate"], rel=1e-9)
     p1 = 600 / (32 * np.sin(np.pi / 64))
     p3 = 600 / (32 * np.sin(3 * np.pi / 64))
     assert contributions["rrf thermal"] == pytest.approx((2 * p1**2 + 2 * p3**2) * 1e-22, rel=1e-9)
     assert contributions["core/gm/xm3 thermal"] == pytest.approx((2 * p1**2 + 2 * p3**2) * 2e-22, rel=1e-9)
     total = sum(contributions.values())
     assert result.nf_dsb_db == pytest.approx(10 * np.log10(total / (2 * p1**2 * 1e-22)), abs=1e-6)
+    # the white and rf rows carry no transfer
+    rows = (tmp_path / "phase_00.csv").read_text().splitlines()
+    zero = f",{0.0:.12e},{0.0:.12e}"
+    assert all(row.endswith(zero) for row in rows if ",white," in row or ",rf," in row)
+
+
+def test_bounded_source_needs_no_transfer_and_reads_its_mean_square(tmp_path):
+    devices, grid, impedances, case = commutator_case(tmp_path)
+    frequencies, sources = noise_run.read_sources(tmp_path, devices)
+    tail = noise_run.read_transfer_files(tmp_path, "tail", ["tail"], frequencies)["tail"]
+    # the switch's flicker is far above 0.001% of the floor, so nothing is bounded here
+    assert noise_run.bounded(sources, tail, {}) == set()
+    small = {"locm/xrp thermal"}
+    nets = noise_run.transfer_nets(devices, sources, small)
+    assert nets == ["if_p"]
+    write_transfers(tmp_path, nets, grid, impedances)
+    transfers = noise_run.read_transfer_files(tmp_path, "tail", ["tail"], frequencies)
+    transfers.update(noise_run.read_transfer_files(tmp_path, "transfer", nets, frequencies))
+    noise_run.write_inputs(tmp_path, devices, frequencies, sources, transfers, {}, small)
+    result = lptv.estimate(*lptv.read_folder(tmp_path))
+    # 5000 ohm half the time and 1000 ohm the other half, in mean square
+    assert result.kinds["locm/xrp thermal"] == "bounded"
+    assert result.contributions["locm/xrp thermal"][1] == pytest.approx((5000**2 + 1000**2) / 2 * case["gate"],
+                                                                      rel=1e-9)
+    # a coherent source left without its nets' transfer fails, and so does a bounded white one
+    with pytest.raises(NoiseBenchError):
+        noise_run.write_inputs(tmp_path, devices, frequencies, sources, transfers, {})
+    with pytest.raises(NoiseBenchError):
+        noise_run.write_inputs(tmp_path, devices, frequencies, sources, transfers, {},
+                               small | {"core/load/xrp thermal"})
+
+
+def test_floor_is_the_white_and_rf_part(tmp_path):
+    devices, grid, impedances, case = commutator_case(tmp_path)
+    frequencies, sources = noise_run.read_sources(tmp_path, devices)
+    tail = noise_run.read_transfer_files(tmp_path, "tail", ["tail"], frequencies)["tail"]
+    p1 = 600 / (32 * np.sin(np.pi / 64))
+    p3 = 600 / (32 * np.sin(3 * np.pi / 64))
+    expected = 700**2 * case["load"] + (2 * p1**2 + 2 * p3**2) * 3e-22
+    assert noise_run.floor_density(sources, tail) == pytest.approx(np.full(3, expected), rel=1e-9)
 
 
 def test_write_inputs_without_a_phase_fails(tmp_path):
@@ -421,12 +480,108 @@ def test_write_inputs_without_a_phase_fails(tmp_path):
     devices = [device("vdd", "stimulus", ("vdd", "0"), ""),
                device("xcore_load_xrp", "bagel_load", ("vdd", "if_p", "0"), "rppd")]
     for k in range(K - 1):
-        (tmp_path / f"transfer_{k:02d}.txt").write_text(
-            "\n".join(f"{f:.10e} 700 0" for f in grid) + "\n")
+        (tmp_path / f"tail_{k:02d}.txt").write_text("\n".join(f"{f:.10e} 700 0" for f in grid) + "\n")
         write_noise_raw(tmp_path / f"noise_{k:02d}.raw", grid,
                         {"onoise_n.xcore_load_xrp.nr1": {"body thermal noise": 1e-17}})
     with pytest.raises(NoiseBenchError):
-        noise_run.write_inputs(tmp_path, devices, ["if_p"], {})
+        noise_run.read_sources(tmp_path, devices)
+    with pytest.raises(NoiseBenchError):
+        noise_run.read_transfer_files(tmp_path, "tail", ["tail"], grid)
+
+
+# bounded sources
+
+def test_bounded_sources_smallest_first_within_the_share():
+    floor = np.array([1.0, 2.0, 4.0])
+    bounds = {"a": np.array([2e-5, 2e-5, 2e-5]), "b": np.array([5e-5, 1e-5, 1e-5]),
+              "c": np.array([1e-5, 1e-5, 2e-3]), "d": np.zeros(3)}
+    for order in (list(bounds), list(reversed(bounds))):
+        chosen = noise_phases.bounded_sources({name: bounds[name] for name in order}, floor, 1e-4)
+        # d, then a (2e-5), then b (5e-5): 7e-5 at 10 kHz; c would take 4 kHz... past the share
+        assert chosen == ["d", "a", "b"]
+    assert noise_phases.bounded_sources(bounds, floor, 5e-5) == ["d", "a"]
+    assert noise_phases.bounded_sources(bounds, floor, 0.0) == ["d"]
+
+
+def test_bounded_sources_refuse_a_bad_floor_or_bound():
+    with pytest.raises(NoiseBenchError):
+        noise_phases.bounded_sources({"a": np.ones(2)}, np.array([1.0, 0.0]))
+    with pytest.raises(NoiseBenchError):
+        noise_phases.bounded_sources({"a": np.array([1.0, -1.0])}, np.ones(2))
+    with pytest.raises(NoiseBenchError):
+        noise_phases.bounded_sources({"a": np.ones(3)}, np.ones(2))
+    with pytest.raises(NoiseBenchError):
+        noise_phases.bounded_sources({"a": np.array([1.0, np.nan])}, np.ones(2))
+
+
+# seeds of the frozen operating points
+
+SOLUTION_LOG = """
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+nbias                                 0.393108
+if_p                                  0.858902
+xcore_x12.dt                                 0
+cmp                                   0.531964
+vdd#branch                         -0.00080488
+
+No. of Data Rows : 42950
+"""
+
+
+def test_initial_solution_and_its_nodesets():
+    solution = noise_run.initial_solution(SOLUTION_LOG)
+    assert solution == {"nbias": pytest.approx(0.393108), "if_p": pytest.approx(0.858902),
+                        "cmp": pytest.approx(0.531964)}
+    lines = noise_run.nodeset_lines(solution, {"if_p": None})
+    assert lines == [".nodeset v(nbias)=0.393108 v(cmp)=0.531964"]
+    many = {f"n{index}": 0.1 * index for index in range(noise_run.NODESETS_A_LINE + 1)}
+    assert len(noise_run.nodeset_lines(many, {})) == 2
+
+
+def test_a_log_without_a_readable_initial_solution_fails():
+    with pytest.raises(NoiseBenchError):
+        noise_run.initial_solution("Note: no transient here\n")
+    with pytest.raises(NoiseBenchError):
+        noise_run.initial_solution(SOLUTION_LOG.replace("0.393108", "0.39x"))
+    with pytest.raises(NoiseBenchError):
+        noise_run.initial_solution(SOLUTION_LOG.replace("nbias                                 0.393108",
+                                                        "nbias 0.1 0.2"))
+    with pytest.raises(NoiseBenchError):
+        noise_run.initial_solution(SOLUTION_LOG + SOLUTION_LOG)
+
+
+# LO drive from the bench parameter
+
+def test_lo_emf_of_the_available_power():
+    # +6 dBm into 50 ohm is the bench include's 1.265 V peak EMF, +10 dBm 2 V
+    assert noise_run.lo_emf(6) == pytest.approx(1.2619, abs=1e-4)
+    assert noise_run.lo_emf(10) == pytest.approx(2.0, rel=1e-9)
+    assert noise_run.lo_emf(10 + 20 * np.log10(2)) == pytest.approx(4.0, rel=1e-9)
+
+
+def test_lo_power_sets_the_balun_source(monkeypatch):
+    source = Device("vlo_vlo", ("lo", "vlo"), "lo_balun", ("lo_emf", "0"), "", "dc 0 sin(0 1.265 2.44g 0 0 0)")
+    other = Device("rlo_rsrc", ("lo", "rsrc"), "lo_balun", ("lo_emf", "lo_primary"), "", "50")
+    changed = noise_run.with_lo_power([source, other], 10)
+    assert changed[0].parameters == "dc 0 sin(0 2.000000 2.44g 0 0 0)"
+    assert changed[1] == other
+    monkeypatch.delenv(noise_run.LO_POWER_VARIABLE, raising=False)
+    assert noise_run.lo_power() is None
+    for text, value in (("10", 10.0), (" -3.5 ", -3.5)):
+        monkeypatch.setenv(noise_run.LO_POWER_VARIABLE, text)
+        assert noise_run.lo_power() == value
+    for text in ("ten", "25", "nan"):
+        monkeypatch.setenv(noise_run.LO_POWER_VARIABLE, text)
+        with pytest.raises(NoiseBenchError):
+            noise_run.lo_power()
+    with pytest.raises(NoiseBenchError):
+        noise_run.with_lo_power([other], 10)
+    with pytest.raises(NoiseBenchError):
+        noise_run.with_lo_power([Device("vlo_vlo", ("lo", "vlo"), "lo_balun", ("a", "0"), "", "dc 0")], 10)
 
 
 def write_noise_raw(path, grid, devices):

@@ -183,10 +183,26 @@ def test_tones_sit_between_the_cm_network_and_the_gates():
     assert "xxlocm_xmr vcm vcm 0 0 sg13_lv_nmos" in lines
     assert "xxcore_xsw_xm1 if_p g_p tail 0 sg13_lv_nmos" in lines
     assert "cwire_g_p g_p 0 20f" in lines
-    assert "vtone_p g_p g_p_cm dc 0 ac 0 sin(0 1.000000e-03 1.000000e+06)" in lines
-    assert "vtone_n g_n g_n_cm dc 0 ac 0 sin(0 1.000000e-03 2.000000e+06)" in lines
+    phases = {gate: f"{gate_transfer.tone_phase(frequency):.6f}" for gate, frequency in (("g_p", 1e6), ("g_n", 2e6))}
+    assert f"vtone_p g_p g_p_cm dc 0 ac 0 sin(0 1.000000e-03 1.000000e+06 0 0 {phases['g_p']})" in lines
+    assert f"vtone_n g_n g_n_cm dc 0 ac 0 sin(0 1.000000e-03 2.000000e+06 0 0 {phases['g_n']})" in lines
     with pytest.raises(NoiseBenchError):
         gate_transfer.with_tones(locm_devices()[4:], {"g_p": 1e6, "g_n": 2e6}, 1e-3)
+
+
+def test_tones_pass_zero_in_the_middle_of_the_frozen_window():
+    middle = gate_transfer.WINDOW_MIDDLE
+    # the window's middle is 50 LO periods before the end of settle and record
+    assert middle * LO == pytest.approx(gate_transfer.SETTLE_PERIODS + gate_transfer.RECORD_PERIODS - 50)
+    for frequency in (1e6, 2e6, 3.7e6):
+        phase = np.radians(gate_transfer.tone_phase(frequency))
+        assert abs(np.sin(2 * np.pi * frequency * middle + phase)) < 1e-9
+        # a quarter period earlier the tone is at its full amplitude, of either sign
+        assert abs(np.sin(2 * np.pi * frequency * (middle - 0.25 / frequency) + phase)) == pytest.approx(1.0)
+    # 1 MHz at 1.25 us: 450 degrees, so the phase is -450 modulo 180
+    assert gate_transfer.tone_phase(1e6, 1.25e-6) == pytest.approx(90.0)
+    with pytest.raises(NoiseBenchError):
+        gate_transfer.tone_phase(0.0)
 
 
 def test_transient_transfer_reads_each_gate_at_its_own_tone():
@@ -302,3 +318,27 @@ def test_on_search_fails_where_the_current_cannot_be_matched(monkeypatch):
     off = FakeSettled(0.01, 1.0e-3)
     with pytest.raises(NoiseBenchError):
         noise_run.search_on_reference(None, None, "folder", 1.2, off, say=lambda line: None)
+
+
+def test_on_search_takes_a_good_first_run_and_makes_no_transient(monkeypatch):
+    noise_run, runs = fake_bench(monkeypatch, lambda vcm: 0.30, lambda ibias, vcm: 1.0e-3 * ibias / 20e-6)
+    vcm, ibias = noise_run.on_guess(1.2)
+    assert vcm == pytest.approx(1.2 + noise_run.ON_VCM_GUESS_ABOVE_SUPPLY)
+    first = FakeSettled(0.30, 1.0e-3 * 1.002)
+    reference = noise_run.search_on_reference(None, None, "folder", 1.2, FakeSettled(0.01, 1.0e-3),
+                                              say=lambda line: None, first=("toned", first))
+    assert runs == []
+    assert reference.settled is first and reference.devices == "toned"
+    assert (reference.mode.vcm, reference.ibias) == (vcm, ibias)
+
+
+def test_on_search_moves_off_a_poor_first_run(monkeypatch):
+    # the first run draws 3% too much, so ibias steps down at the guessed vcm
+    noise_run, runs = fake_bench(monkeypatch, lambda vcm: 0.30, lambda ibias, vcm: 1.03e-3 * ibias / 17.44e-6)
+    vcm, ibias = noise_run.on_guess(1.2)
+    first = FakeSettled(0.30, 1.03e-3)
+    reference = noise_run.search_on_reference(None, None, "folder", 1.2, FakeSettled(0.01, 1.0e-3),
+                                              say=lambda line: None, first=("toned", first))
+    assert runs and all(run_vcm == vcm for run_vcm, _ in runs)
+    assert reference.settled is not first
+    assert reference.ibias == pytest.approx(ibias / 1.03, rel=0.005)

@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import clock_delay, system, system_offset
+from benches import clock_delay, system, system_offset, worst_seed
 from benches.simulation import LO_FREQUENCY, SimulationError
+from measure import MeasureError
 
 DVDD = 1.2
 CASES = Path(__file__).resolve().parent / "cases" / "clock_delay"
@@ -122,6 +123,8 @@ def test_deck_moves_only_the_clock(monkeypatch, tmp_path):
     # the plant comes after the top cell, so the draw of a seed does not move
     assert moved.index("Xplant") > moved.index("Xdut ")
     assert "set xtrtol=7" in plain
+    # Trapezoidal integration stalled at the delayed clock's first edge (tt, 205 ps), so the deck keeps gear
+    assert "method=trap" not in plain
     assert f"tran 10p {system.STOP:.4e} 0 10p" in plain
     assert f"tran 10p {system.OFFSET_TIME:.4e} 0 10p" in moved
 
@@ -132,6 +135,30 @@ def test_header_dvdd():
         system.header_dvdd("* tt\n.param vdd=1.2\n")
     with pytest.raises(SimulationError):
         system.header_dvdd(".param dvdd=1.2\n.param dvdd=1.08\n")
+
+
+# worst seed
+
+@pytest.mark.parametrize("worst, sign", [(13, -1), (19, 1)])
+def test_search_picks_the_largest_magnitude_of_either_sign(monkeypatch, tmp_path, worst, sign):
+    # 3.53 mV against 3.52 mV, in both orders and signs
+    offsets = {seed: 0.1e-3 * seed * (-1) ** seed for seed in worst_seed.SEEDS}
+    offsets[13], offsets[19] = (-3.53e-3, 3.52e-3) if worst == 13 else (-3.52e-3, 3.53e-3)
+    monkeypatch.setattr(worst_seed, "pretrim_offset", lambda header, seed, vdd, folder: offsets[seed])
+    assert worst_seed.search("* header", 1.2, tmp_path) == (worst, pytest.approx(sign * 3.53e-3))
+
+
+def test_search_fails_on_an_offset_that_is_not_finite(monkeypatch, tmp_path):
+    monkeypatch.setattr(worst_seed, "pretrim_offset",
+                        lambda header, seed, vdd, folder: float("nan") if seed == 7 else 1e-3)
+    with pytest.raises(MeasureError):
+        worst_seed.search("* header", 1.2, tmp_path)
+
+
+def test_search_cuts_the_trim_bench_offset_run(monkeypatch, tmp_path):
+    # the same codes in the same order as the trim bench's first two, so the same levels
+    from benches import trim
+    assert worst_seed.CODES == trim.CODES[:2]
 
 
 # system_offset: the plant must have its sign and size
@@ -217,3 +244,23 @@ def test_table_keeps_failed_and_missing_runs(tmp_path):
     assert "| ff_hot | 307 | not run |" in text
     assert "| tt | 0.0000 mV | not shown, 1 of 4 runs have no figure |" in text
     assert "make clock_delay" in text
+
+
+@pytest.mark.parametrize("line, words", [
+    ("Not a sign-off. Schematic of bagel_locm, bagel_comp; runs in build/clock_delay/tt-0/spec",
+     "extracted core, bagel_locm and bagel_comp from their schematics"),
+    ("Not a sign-off. Schematic of bagel_gm, bagel_switch, bagel_load, bagel_locm, bagel_trimdac and 1 more; "
+     "runs in build/clock_delay/tt-0/spec", "schematic core")])
+def test_table_says_what_the_runs_simulated(tmp_path, line, words):
+    make_run(tmp_path, "tt", 0)
+    (tmp_path / "tt-0.log").write_text("system tt: trimmed_offset_mv=0.4125\n" + line + "\n")
+    assert words in clock_delay.table(tmp_path)
+
+
+def test_runs_on_different_cells_fail(tmp_path):
+    for delay, cells in ((0, "bagel_locm, bagel_comp"), (102, "bagel_core, bagel_locm, bagel_comp")):
+        make_run(tmp_path, "tt", delay)
+        (tmp_path / f"tt-{delay}.log").write_text(f"Not a sign-off. Schematic of {cells}; runs in x\n")
+    with pytest.raises(MeasureError):
+        clock_delay.table(tmp_path)
+

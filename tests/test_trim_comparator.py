@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from benches import comparator_offset, extracted, offset_run, trim
-from benches.comparator_offset import STEPS, ComparatorError
+from benches.comparator_offset import RESOLUTION, ComparatorError
 from measure import MeasureError
 
 CASES = pathlib.Path(__file__).parent / "cases" / "trim"
@@ -22,11 +22,23 @@ def trial_line(case, applied, threshold, common_mode=0.8, vdd=VDD, held=None):
             f"{latch_p} {latch_n} {held}")
 
 
-def bisection(case, threshold, bracket=comparator_offset.BRACKET):
-    """The deck's own trial order: top, bottom, then STEPS halvings."""
-    lines = [trial_line(case, bracket, threshold), trial_line(case, -bracket, threshold)]
-    low, high = -bracket, bracket
-    for _ in range(STEPS):
+def search(case, threshold, centre=0.0, half_width=comparator_offset.FIRST_HALF_WIDTH):
+    """The deck's own trial order: both ends, each moved out until it decides its way, then halvings."""
+    lines = []
+    low, high = centre - half_width, centre + half_width
+    for end in ("high", "low"):
+        reach = 8 * half_width
+        for moves in range(comparator_offset.WIDENINGS + 1):
+            applied = high if end == "high" else low
+            lines.append(trial_line(case, applied, threshold))
+            if (applied > threshold) == (end == "high") or moves == comparator_offset.WIDENINGS:
+                break
+            if end == "high":
+                low, high = high, high + reach
+            else:
+                high, low = low, low - reach
+            reach *= 4
+    while high - low > RESOLUTION * (1 + comparator_offset.RESOLUTION_TOLERANCE):
         middle = 0.5 * (low + high)
         lines.append(trial_line(case, middle, threshold))
         if middle > threshold:
@@ -36,22 +48,44 @@ def bisection(case, threshold, bracket=comparator_offset.BRACKET):
     return lines
 
 
+def bisection(case, threshold, centre=0.0):
+    """The first common mode's search, or the second's about the first's threshold."""
+    if case == 0:
+        return search(case, threshold)
+    return search(case, threshold, centre, comparator_offset.NEXT_HALF_WIDTH)
+
+
 def log(thresholds, reference=20e-6, mirror=-20e-6):
     lines = ["Note: noise from ngspice", f"reference_current {reference:.6e} {mirror:.6e}"]
+    centre = 0.0
     for case, threshold in enumerate(thresholds):
-        lines += bisection(case, threshold)
+        lines += bisection(case, threshold, centre)
+        centre = threshold
     return "\n".join(lines) + "\n"
 
 
 # threshold
 
-@pytest.mark.parametrize("offsets", [(3.1e-3, -1.7e-3), (-1.7e-3, 3.1e-3)])
+@pytest.mark.parametrize("offsets", [(3.1e-3, -1.7e-3), (-1.7e-3, 3.1e-3), (2.21e-3, 2.18e-3),
+                                     (-4.2e-3, -4.15e-3), (9.3e-3, -0.2e-3), (-61e-3, -60e-3)])
 def test_threshold_of_each_common_mode_in_either_order(offsets):
+    # close pairs start the second search in its first bracket, far ones move it out
     results, _ = comparator_offset.measure(log(offsets), VDD, 2)
-    resolution = 2 * comparator_offset.BRACKET / 2**STEPS
     for (threshold, width), expected in zip(results, offsets):
-        assert threshold == pytest.approx(expected, abs=resolution)
-        assert 0 < width <= resolution * 1.001
+        assert threshold == pytest.approx(expected, abs=RESOLUTION)
+        assert 0 < width <= RESOLUTION * 1.001
+
+
+def test_resolution_is_that_of_the_former_bisection():
+    # +-50 mV in 11 halvings
+    assert RESOLUTION == pytest.approx(100e-3 / 2**11)
+    assert 2 * comparator_offset.FIRST_HALF_WIDTH / RESOLUTION == pytest.approx(2**8)
+
+
+def test_close_second_common_mode_takes_few_trials():
+    text = log((1.3e-3, 1.32e-3))
+    assert text.count("\ntrial 1 ") <= 6
+    assert text.count("\ntrial 0 ") <= 10
 
 
 def test_threshold_uses_the_node_differential():
@@ -63,8 +97,7 @@ def test_threshold_uses_the_node_differential():
         lines.append(" ".join(words))
     text = "reference_current 2e-05 -2e-05\n" + "\n".join(lines) + "\n"
     (threshold, _), = comparator_offset.measure(text, VDD, 1)[0]
-    resolution = 2 * comparator_offset.BRACKET / 2**STEPS
-    assert threshold == pytest.approx(2e-3 - 0.3e-3, abs=0.5 * resolution)
+    assert threshold == pytest.approx(2e-3 - 0.3e-3, abs=0.5 * RESOLUTION)
 
 
 def test_recorded_log():
@@ -73,6 +106,15 @@ def test_recorded_log():
     assert results[0][0] == pytest.approx(-1.3980e-3, abs=0.001e-3)
     assert results[1][0] == pytest.approx(-1.2030e-3, abs=0.001e-3)
     assert reference == pytest.approx(20.5932e-6, rel=1e-4)
+
+
+def test_recorded_log_with_coarse_node_readings():
+    # the closest decisions of the second common mode read 60 uV apart at the nodes,
+    # though applied 48.8 uV apart, which the search's end must accept
+    text = (CASES / "comparator_ff_cold_high_sample2.log").read_text()
+    results, _ = comparator_offset.measure(text, 1.32, 2)
+    assert results[0][0] == pytest.approx(1.770e-3, abs=0.001e-3)
+    assert results[1] == (pytest.approx(1.700e-3, abs=0.001e-3), pytest.approx(60e-6, abs=1e-9))
 
 
 def test_undecided_trial_fails():
@@ -92,9 +134,12 @@ def test_latch_against_cmp_fails():
         comparator_offset.measure(text, VDD, 1)
 
 
-def test_threshold_outside_the_bracket_fails():
-    with pytest.raises(ComparatorError, match="bracket"):
-        comparator_offset.measure(log((80e-3,)), VDD, 1)
+def test_threshold_beyond_the_widest_bracket_fails():
+    # moves of 50, 200 and 800 mV reach 1.056 V
+    with pytest.raises(ComparatorError, match="do not hold the threshold"):
+        comparator_offset.measure(log((1.2,)), VDD, 1)
+    with pytest.raises(ComparatorError, match="do not hold the threshold"):
+        comparator_offset.measure(log((-1.2,)), VDD, 1)
 
 
 def test_swapped_polarity_fails():
@@ -106,7 +151,7 @@ def test_swapped_polarity_fails():
         words[5], words[6], words[7] = ("1.15", "0.05", "1e-05") if high else ("0.05", "1.15", "1.2")
         lines.append(" ".join(words))
     text = "reference_current 2e-05 -2e-05\n" + "\n".join(lines) + "\n"
-    with pytest.raises(ComparatorError, match="bracket"):
+    with pytest.raises(ComparatorError, match="monotonic"):
         comparator_offset.measure(text, VDD, 1)
 
 
@@ -121,12 +166,18 @@ def test_non_monotonic_decisions_fail():
 def test_missing_trials_fail():
     text = log((1e-3, 2e-3))
     cut = text[:text.rindex("\ntrial ")] + "\n"
-    with pytest.raises(ComparatorError, match="trials"):
+    with pytest.raises(ComparatorError, match="resolution"):
         comparator_offset.measure(cut, VDD, 2)
+    first = text[:text.index("\ntrial 1 ")] + "\n"
+    with pytest.raises(ComparatorError, match="no trials"):
+        comparator_offset.measure(first, VDD, 2)
 
 
 def test_garbled_trial_fails():
-    text = log((1e-3,)).replace("trial 0 0.05", "trial 0 0.05x", 1)
+    first = bisection(0, 1e-3)[0]
+    words = first.split()
+    words[2] += "x"
+    text = log((1e-3,)).replace(first, " ".join(words), 1)
     with pytest.raises(ComparatorError, match="garbled"):
         comparator_offset.measure(text, VDD, 1)
 
@@ -168,7 +219,17 @@ def test_deck_puts_the_top_cell_before_any_bench_device(monkeypatch):
     lines = text.splitlines()
     assert lines[2].startswith("Xdut ") and lines[2].endswith(" bagel")
     assert "let cm = 0.850000" in text and "let cm = 0.700000" in text
-    assert text.count(f"while step < {STEPS}") == 2
+    assert text.count("while high - low > ") == 2
+    # the second search starts about the first's threshold
+    assert text.count("let low = centre - ") == 1 and text.count("let low = 0 - ") == 1
+
+
+def test_reference_deck_holds_no_trial_and_frees_the_if(monkeypatch):
+    monkeypatch.setattr(comparator_offset.simulation, "netlist", lambda header: header)
+    monkeypatch.setattr(comparator_offset.simulation, "project_cells", extracted.schematic_cells)
+    text = comparator_offset.deck("* header", VDD, ())
+    assert "tran" not in text and "Vhold" not in text
+    assert "echo reference_current" in text
 
 
 # centre common mode from the offset run

@@ -4,7 +4,9 @@ BAGEL is a single-balanced active downconversion mixer for a 2.4 GHz direct-conv
 
 Every block is transistors on the kit, and the SAR logic runs in the whole-circuit simulation. The core (transconductor, switching pair, loads and trim DAC) is drawn from the kit's PCells as one cell, passes DRC and LVS, and every bench simulates its extraction; the LO CM network and the comparator are not drawn, and the benches simulate their schematics.
 
-M3 carries a common-gate cascode, and its reference is cascoded the same way. The tail is kept near 0.12 pF so that a true ON overlap exists for comparison, and the LO bias resistors are about 3 kohm. The OFF-overlap bias holds the smaller switch near 1% of M3 at each crossing of the settled transient at every corner. We found that at 2.44 GHz, with the tail that small, this OFF overlap is louder than a true ON overlap at equal supply current, in the transient gate-transfer check and in the LPTV estimate alike. The switches are off at a crossing only while the tail sits at the transconductor's floor, where M3 and its cascode leave saturation and pass gate noise on. The noise_advantage row and the project's gate_advantage row are therefore unmet and stand in signoff/pending, with three recorded design attempts in doc/design_notes.md.
+M3 carries a common-gate cascode, and its reference is cascoded the same way. The tail is kept near 0.12 pF so that a true ON overlap exists for comparison, and the LO bias resistors are about 3 kohm. The OFF-overlap bias holds the smaller switch near 0.5% of M3 at each crossing of the settled transient at tt.
+
+OFF overlap is the specification's mode, and at 2.44 GHz in this process it costs switch gate noise. With a tail small enough to follow the gates, the switches are off at a crossing only while the tail sits at the transconductor's floor, where M3 and its cascode leave saturation, and a switch's gate noise then reaches the IF through the tail by a path that the frozen-phase estimate cannot see. The overlap map (doc/overlap_map.md, gate_transfer on the schematic at tt) finds the ON reference at equal supply current quieter wherever both modes met their definitions: by 7.9 dB at the benches' +6 dBm, and by 3.2 to 12.6 dB over LO drive, cascode and switch width. The noise_advantage row, its stretch and the project's gate_advantage row are therefore unmet, recorded out of reach with three attempts each in doc/attempts, and stand in signoff/pending with their best figures.
 
 ## Block diagram
 

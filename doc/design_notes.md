@@ -64,7 +64,7 @@ With vcm searched only up to vdd, the ON reference reached a crossing share of 2
 
 ## The frozen-phase deck has grown
 
-The flat noise bench injects at 64 nets (21 in the DAC, 18 in the comparator, the code and done lines), which is 4161 small-signal analyses a mode and most of the noise benches' CPU time.
+The flat noise bench injects at 64 nets (21 in the DAC, 18 in the comparator, the code and done lines), which is 4161 small-signal analyses a mode and most of the noise benches' CPU time. Transfers now run only into the nets that the coherent sources need ("Frozen phases from the transient's solution" below).
 
 ## Offset run accuracy depends on the time step
 
@@ -100,7 +100,7 @@ With the cascode cut to 40 um to bring the tail from 0.15 pF to 0.09 pF at 2.5 G
 
 ## Replica tracking over the corners
 
-A replica that put vcm one switch Vgs above a follower of the cascode bias (the transconductor's floor) gave an almost flat vcm of 0.66 V over the corners, while the crossing share needs vcm about 80 mV higher at ss_cold and 40 mV lower at ff_hot than at tt (scratch transients with vcm from a source). The replica is now a switch at its crossing current density (XMR, 8 um) over a 33 kohm rhigh floor, fed with 5 uA, which gives vcm near 0.52 V at tt. The transient crossing share reads 1.0% at tt, 1.3% at ss_cold and 1.3% at ff_hot (scratch transients of the final core).
+A replica that put vcm one switch Vgs above a follower of the cascode bias (the transconductor's floor) gave an almost flat vcm of 0.66 V over the corners, while the crossing share needs vcm about 80 mV higher at ss_cold and 40 mV lower at ff_hot than at tt (scratch transients with vcm from a source). The replica is now a switch at its crossing current density (XMR, 8 um) over a 33 kohm rhigh floor, fed with 5 uA, which gave vcm near 0.52 V at tt then; the present core reads 0.585 V at tt (operating point and gate_transfer, schematic). The transient crossing share reads 1.0% at tt, 1.3% at ss_cold and 1.3% at ff_hot (scratch transients of the final core).
 
 ## OFF overlap is not quieter than ON overlap in transient
 
@@ -149,9 +149,9 @@ The trim bench's comparator deck read up to 5.20 mV at ff_hot (sample 5) and 5.1
 
 Sample 10 stays the outlier at every step, and with the comparator's devices switched off group by group its threshold no longer reproduces (switching an instance's mismatch off changes the draws of the rest), so its cause is not found. We kept all three changes. The trimmed_offset row, comparator included, holds at every corner.
 
-## IIP2 no longer resolved
+## IIP2 not resolved in the final whole run
 
-The iip2 bench reads IM2 at 44.5 uV against a numerical floor of 7.2 uV in the half sum of its two runs, 15.8 dB apart, under the 20 dB that it requires, so it fails rather than report an IIP2 (final whole run). The cascoded core has less IM2 than the first cut, whose IIP2 read 36.98 dBm. The stretch row is on the pending list as not measured.
+In the final whole run the iip2 bench read IM2 at 44.5 uV against a floor of 7.2 uV in the half sum of its two runs, 15.8 dB apart and under the 20 dB that it requires, so it printed no IIP2; a later run read 34.53 dBm. The floor is what is left of the start-up: the two-tone runs started from the operating point, where the cascode bias and M3's gate take 60 to 90 ns to lose the charge that the LO's start couples into them. On the worst seed at tt (seed 19, code 34, extracted core), the former deck's floor is 8.6 uV with the record from 100 ns, 3.4 uV from 150 ns and 1.7 uV from 200 ns, with IM2 at 29.2 uV and IIP2 36.95 dBm from 200 ns. The two-tone runs now start those two nodes where the offset run's probe puts them and step a 41st of an LO period, as the offset run does. The floor is then 1.4 uV from 100 ns, 0.74 uV from 150 ns and 0.66 uV from 200 ns, so the record starts at 150 ns: IM2 28.7 uV, 32 dB above the floor, and IIP2 37.10 dBm (`signoff sim signoff/bagel.toml iip2 --corner tt`; 37.07 dBm with the record from 200 ns). The cascoded core has less IM2 than the first cut, whose IIP2 read 36.98 dBm on the schematic.
 
 ## vcm moves during calibration at ss_cold
 
@@ -159,7 +159,15 @@ The system bench prints vcm's change from the first comparator decision to the o
 
 ## Crossing corners
 
-`make crossings` (doc/crossings.md) ran gain, supply and noise on the typical draw and trim on two mismatch samples at the five crossing corners, on the schematic. Every row held there. The thinnest is conversion gain at ff_hot_low (ff, 85 C, 1.08 V, passives bcs): 8.10 dB against 8 dB, because the low supply leaves the IF and the tail lowest while hot devices give the least gm/Id. The crossing share stays at 0.14 to 1.1%, and the tail figures at the crossings match those of the sign-off corners. The clock-delay run of design review R1 (doc/clock_delay.md) moved the trimmed offset by 0.009 mV at tt and 0.006 mV at ff_hot over 0 to 307 ps.
+`make crossings` (doc/crossings.md) ran gain, supply and noise on the typical draw and trim on two mismatch samples at the five crossing corners, on the extracted core with the LO CM network and the comparator from their schematics. Every row held there; the thinnest is conversion gain at ff_hot_low (ff, 85 C, 1.08 V, passives bcs), 8.46 dB against 8 dB, because the low supply leaves the IF and the tail lowest while hot devices give the least gm/Id. The model's trimmed offset reads at most 2.29 mV (ff_hot_wcs); the earlier table read it "not measured" because it was made before the trim bench ran the model. The clock-delay run of design review R1 (doc/clock_delay.md) moved the trimmed offset by 0.013 mV at tt and 0.006 mV at ff_hot over 0 to 307 ps. The first crossing run failed one trim sample (ff_cold_high, sample 2): the comparator search judged its end from node voltages echoed to the log at about 10 uV, and read two decisions 60 uV apart as short of its 48.8 uV resolution. It now judges from the differentials it applied, and that log is a test case.
+
+## The overlap map
+
+`make overlap_map` (outside CI) runs gate_transfer on the schematic at tt at LO +6, +10 and +12 dBm, without the cascode at +6 and +10 dBm, and with switches of 10 and 40 um at +10 dBm (the replica scaled with them), the three gate_advantage attempts as patches in benches/variants, and noise_modes at four of those points (doc/overlap_map.md, 166 CPU-minutes). Wherever both modes met their definitions, the ON reference passed less switch gate signal in transient, by 3.24 dB (+12 dBm) to 12.58 dB (no cascode, +10 dBm). OFF mode's transient transfer is 1.7 to 4.7 times its frozen value and the ON reference's 1.2 to 1.7 times; from +10 dBm up the frozen phases rank the modes the other way round, and the LPTV estimate's advantage stays between -0.03 and +0.33 dB. Rerun with the bench's 1 mV tones, gate_advantage attempts 1 and 2 are not OFF overlap at the vcm that the earlier note gives: 5.39% at 0.60 V with vcas 0.71 V, and 5.25% at 0.50 V with vcas 0.60 V. Attempt 3 is OFF overlap (0.70%) and reads -7.36 dB. The records are in doc/attempts.
+
+## No ON reference without the cascode at +6 dBm
+
+Without the cascode the core draws 1.39 to 1.41 mA in ON mode at 17.44 uA, against 1.06 mA in OFF overlap. The ON search sets vcm and then trims ibias, to about 11.5 uA here, and does not raise vcm again, so the share falls to 17.7% (gate_transfer) and 18.9% (noise_modes) and both benches fail their mode check (make overlap_map, schematic, tt). This is open: the search would have to move vcm and ibias together.
 
 ## Layout
 
@@ -231,4 +239,34 @@ The first flow run left Yosys's Liberty cache in /tmp, where later runs would ha
 
 ### The flow's synthesis stalled in ABC
 
-One whole run stopped for 30 minutes in the flow's Yosys step, after ABC had written its netlist, and the same flow alone took a minute. Yosys 0.69 keeps ABC as a child process behind two pipes: it sends `source abc.script`, reads ABC's output until the line YOSYS_ABC_DONE that the script echoes last, and at the end of the pass closes ABC's input and waits for it to exit. The flow's mapping of bagel_sar is one ABC run without -dff, which Yosys makes on its main thread, so a stall after the netlist is written can only be Yosys waiting for the end marker or for ABC's exit while ABC waits for input. We could not make it happen again: 400 synthesis runs, 4 at a time while the helpers' simulations loaded the other cores, and runs with TMPDIR paths of 26 to 246 characters (a length-dependent stall has been reported elsewhere) all ended in 4 to 11 seconds. The cause is therefore in the installed Yosys and not found. We do not retry the flow, since a retry would hide it. The flow script now watches the CPU time of the flow's whole process tree once a second, and a tree that uses none over 90 polls in a row is ended and the run fails, with each process's state, kernel wait channel and command line in the message and in stall.txt beside the flow's log. A stalled flow therefore fails in about a minute and a half instead of holding CI for 30 minutes, and its record says where it stood.
+One whole run stopped for 30 minutes in the flow's Yosys step, after ABC had written its netlist, and the same flow alone took a minute. Yosys 0.69 keeps ABC as a child process behind two pipes: it sends `source abc.script`, reads ABC's output until the line YOSYS_ABC_DONE that the script echoes last, and at the end of the pass closes ABC's input and waits for it to exit. The flow's mapping of bagel_sar is one ABC run without -dff, which Yosys makes on its main thread, so a stall after the netlist is written can only be Yosys waiting for the end marker or for ABC's exit while ABC waits for input. We could not make it happen again: 400 synthesis runs, 4 at a time while other simulations loaded the remaining cores, and runs with TMPDIR paths of 26 to 246 characters (a length-dependent stall has been reported elsewhere) all ended in 4 to 11 seconds. The cause is therefore in the installed Yosys and not found. We do not retry the flow, since a retry would hide it. The flow script now watches the CPU time of the flow's whole process tree once a second, and a tree that uses none over 90 polls in a row is ended and the run fails, with each process's state, kernel wait channel and command line in the message and in stall.txt beside the flow's log. A stalled flow therefore fails in about a minute and a half instead of holding CI for 30 minutes, and its record says where it stood.
+
+## Cost of the whole run
+
+### The gain bench's 0.5 MHz tone
+
+The gain bench held a 2 us window so that its lowest tone, 0.5 MHz, had a whole period, and at about 2.4 CPU-minutes per simulated microsecond that was 5.3 CPU-minutes a corner on the extracted core. cg_db is read at 1 MHz and bw_mhz between the tones that bracket -3 dB, near 10 MHz, so the 0.5 MHz tone carried neither figure. The deck now holds eight tones from 1 to 32 MHz on a 1 MHz grid and records one 1 MHz period from 0.1 to 1.1 us: 11.39 dB and 9.674 MHz at tt in 2.77 CPU-minutes (`signoff sim gain --corner tt`, extracted core), against 11.38 dB and 9.62 MHz from the 2 us window in the final whole run before. A 20 ps step read 11.42 dB and took longer (211 against 166 CPU-seconds), so the bench keeps 10 ps.
+
+### Offset run extrapolated from three windows
+
+The offset run held each code for 140, 80 and 95 ns and averaged the last 20 LO periods. Against runs of 400 and 250 ns a code (tt, seed 1, extracted core) that left the centre offset 11 uV high, the LSB 27 uV low and the end codes 0.16 and 0.33 mV short of their reach, and it ranked seed 13 above seed 19 at tt, which the long runs put 6 uV the other way (-3.4899 and +3.4959 mV). The run now starts M3's gate and the cascode bias where a four-period probe says the LO's start leaves them, steps a 41st of an LO period, and extrapolates each code's level from three 10-period windows at the end of segments of 47, 27 and 33 ns. The centre offsets of seeds 1, 13 and 19 are then within 3 uV of the long runs, the LSB within 8 uV and the end codes within 0.2 mV, in 0.34 of the former time; steps of a 20th of a period took as long and moved the levels by 20 uV. The seed search of the system and iip2 benches runs the same codes cut after the first two, so it ranks the seeds exactly as the trim bench does. The worst seed at tt is now 19 rather than 13. The trim bench takes about 27 CPU-seconds a sample (18 the offset run, 6 the comparator), against about 110.
+
+### Trapezoid stalls the system transient
+
+Trapezoidal integration took the calibration transient from 618 to 485 CPU-seconds (tt, seed 19, extracted core) with the same final code, but stalled ("Timestep too small") at the first edge of a calibration clock delayed by 205 ps, so the system deck keeps gear. Gear at 10 ps read code 33, 1.394 mV and 11.365 dB; trapezoid at 10 ps code 33, 1.396 mV and 11.345 dB; trapezoid at 20 ps took 494 s and ended at code 34.
+
+### Frozen phases from the transient's solution
+
+Every frozen phase began with an .op from the junction start, where ngspice fell back on dynamic gmin stepping, and then ran an .ac for a unit current into each of the 64 nets that a noise source touches. The frozen decks now seed ngspice with the settled transient's solution by .nodeset, so no operating point needs gmin stepping, and the .noise run sets the operating point that the currents are read from. Transfers run only into the nets that the coherent sources still need: a coherent source is counted by its mean square over phase, which is never below its coherent value, when it is among the smallest whose mean squares together stay under 1e-5 of the white and RF part at every IF frequency (at 1e-4 the ON estimate's bounded part reached 4e-5 of the total, two counts of on_out_noise_uv). That leaves transfers into 22 nets and the tail at each corner. The noise bench took 113 against 408 CPU-seconds at tt (extracted core). Every figure read as before except m3_current_ua, 875.0610 against 875.0640 uA, since the operating point reached from the nodesets lies a few ppm from gmin stepping's, inside reltol 1e-4; at ss_cold and ff_hot the same, and nf_dsb_db moved by 0.0001 dB.
+
+### The ON reference from a first guess
+
+The search for the ON reference started at vcm = 0.5 vdd and 20 uA and took six 400 ns transients at tt. It now starts at vdd + 40 mV and 0.872 of the nominal ibias, searches vcm there in 50 mV steps, and then ibias; at tt the first transient meets both tolerances. In gate_transfer the ON tone run at the first guess is the search's first transient, and the tones run again only if the search moves. The reference moved from 1.239 V and 17.425 uA to 1.240 V and 17.440 uA, both inside the tolerances, and with it on_out_noise_uv from 10.8481 to 10.8503 uV and on_transfer_transient from 0.3166 to 0.3139 V/V. gate_advantage_db moved from -6.985 to -7.059 dB, so that figure is resolved to about 0.07 dB by the reference's tolerance. noise_modes took 224 against 1246 CPU-seconds at tt (extracted core).
+
+### Gate tones phased for the frozen window
+
+gate_transfer holds its frozen phases at the tone run's values, where its tones stood at +0.59 and -0.95 mV. That read OFF mode's frozen transfer as 0.2098 and 0.2102 V/V, against 0.2073 and 0.2153 V/V from a run without tones (tt, extracted core). Each tone now passes zero in the middle of the frozen window: 0.2072 and 0.2152 V/V, so off_transfer_frozen reads 0.2112 against 0.2100 V/V. The phases also move the split of ON mode's transient transfer between the gates, from 0.3070 and 0.3264 to 0.3225 and 0.3108 V/V at the same reference, while the mean of the two, which gate_advantage_db uses, holds at 0.3167 and 0.3166 V/V. 2 x 1 MHz and 2 - 1 MHz fall on the tones themselves, which would explain the split; we have not tested that separately, so each gate's own ON figure carries about 5%.
+
+### 100 ns before the gate tone record
+
+gate_transfer settled for 400 ns before its 1 us record. With the same tone phases, 100 ns reads every figure of the ON tone run as 400 ns did, and the bench took 431 against 1071 CPU-seconds at tt (extracted core).
