@@ -203,6 +203,15 @@ def read(path):
     return path.read_text(errors="replace")
 
 
+def flow_environment(base, temporary):
+    """The flow's environment: base with TMPDIR in the run and TERM set to xterm.
+
+    With TERM unset, as in CI, or dumb, the installed Yosys waits forever on its ABC child
+    after ABC has written its netlist (design notes, "The flow's synthesis stalled in ABC").
+    """
+    return dict(base, TMPDIR=str(temporary), TERM="xterm")
+
+
 def run_flow(work):
     """Synthesis to the final report in work, stopping before the flow's LVS."""
     flow_home = os.environ.get("FLOW_HOME")
@@ -217,7 +226,7 @@ def run_flow(work):
     # Yosys keeps a Liberty cache in the temporary folder; keep it inside this run.
     temporary = work / "tmp"
     temporary.mkdir()
-    environment = dict(os.environ, TMPDIR=str(temporary))
+    environment = flow_environment(os.environ, temporary)
     with open(work / "flow.log", "w") as log:
         returncode = supervise(command, log, environment, work)
     if returncode:

@@ -257,3 +257,16 @@ def test_flow_that_computes_is_not_ended(tmp_path, monkeypatch):
     monkeypatch.setattr(sar_flow, "POLL_SECONDS", 0.1)
     monkeypatch.setattr(sar_flow, "STALL_POLLS", 5)
     sar_flow.run_flow(tmp_path / "work")
+
+
+def test_flow_environment_sets_a_terminal_type_when_none_is_given(tmp_path):
+    environment = sar_flow.flow_environment({"PATH": "/usr/bin"}, tmp_path)
+    assert environment == {"PATH": "/usr/bin", "TMPDIR": str(tmp_path), "TERM": "xterm"}
+
+
+def test_flow_environment_replaces_a_dumb_terminal(tmp_path):
+    base = {"TERM": "dumb", "HOME": "/home"}
+    environment = sar_flow.flow_environment(base, tmp_path)
+    assert environment["TERM"] == "xterm"
+    assert environment["HOME"] == "/home"
+    assert base["TERM"] == "dumb"

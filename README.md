@@ -58,42 +58,51 @@ OFF overlap is the specification's mode, and at 2.44 GHz in this process it cost
 
 ## Results
 
-Figures from the final whole run of .ci/run on a clean clone (`signoff run signoff/bagel.toml`, commit "Real-number model with its gain and trim benches, ..."). Every figure is tagged by what it simulates: "extracted" is the drawn core's extraction (Magic's capacitances, fingers merged, doc/layout.md) with the LO CM network and the comparator from their schematics, which is what every analog bench of signoff/bagel.toml runs; "schematic" is the last whole run before the core was drawn, kept for comparison; "model" is the real-number model with its parameters from the same corner's runs; "RTL" and "flow" are the SAR in Icarus and through OpenROAD. Rows that take mismatch give the worst of 20 seeds. doc/datasheet.md has the same figures with their margins and plots.
+Figures from the final whole run of .ci/run on a clean clone (`signoff run signoff/bagel.toml`, commit "The flow given TERM=xterm, without which the installed Yosys waits on ABC for ever in CI; ..."). Every figure is tagged by what it simulates: "extracted" is the drawn core's extraction (Magic's capacitances, fingers merged, doc/layout.md) with the LO CM network and the comparator from their schematics, which is what every analog bench of signoff/bagel.toml runs; "schematic" is an earlier whole run before the core was drawn, kept for comparison; "model" is the real-number model with its parameters from the same corner's block runs; "RTL" and "flow" are the SAR in Icarus and through OpenROAD. Rows that take mismatch give the worst of 20 seeds. doc/datasheet.md has the same figures with their margins and plots.
 
 | row | limit | tt | ss_cold | ff_hot | tag | bench |
 |---|---|---|---|---|---|---|
-| main_function_tt, main_function (system.cg_db) | at least 8 dB | 12.18 dB | 14.13 dB | 9.75 dB | extracted | system |
-| trimmed_offset | at most 10 mV | 1.08 mV | 0.76 mV | 1.99 mV | extracted | system |
+| main_function_tt, main_function (system.cg_db) | at least 8 dB | 11.37 dB | 14.13 dB | 9.75 dB | extracted | system |
+| trimmed_offset | at most 10 mV | 1.39 mV | 0.76 mV | 1.99 mV | extracted | system |
 | calibration_time | at most 2 us | 1.45 us | 1.45 us | 1.45 us | extracted | system |
 | trimmed_offset_planted_pos, _neg (own rows) | at most 10 mV | 0.46 and 0.25 mV | | | extracted | system_offset |
-| conversion_gain | at least 8 dB | 11.38 dB | 14.23 dB | 9.05 dB | extracted | gain |
+| conversion_gain | at least 8 dB | 11.39 dB | 14.25 dB | 9.06 dB | extracted | gain |
 | conversion_gain | at least 8 dB | 11.01 dB | 13.85 dB | 8.73 dB | schematic | gain |
-| if_bandwidth | at least 4 MHz | 9.62 MHz | 8.20 MHz | 11.73 MHz | extracted | gain |
+| if_bandwidth | at least 4 MHz | 9.67 MHz | 8.27 MHz | 11.80 MHz | extracted | gain |
 | supply_current | at most 2.6 mA | 1.130 mA | | | extracted | supply |
 | nf_dsb (LPTV estimate) | at most 22 dB | 6.28 dB | 4.82 dB | 7.67 dB | extracted | noise |
 | nf_dsb (LPTV estimate) | at most 22 dB | 6.43 dB | 4.97 dB | 7.79 dB | schematic | noise |
-| pretrim_offset | reported | 3.53 mV worst | 3.01 mV worst | 3.48 mV worst | extracted | trim |
-| trim_range | at least 0 mV | 35.5 mV least | 37.7 mV least | 33.7 mV least | extracted | trim |
-| model_trimmed_offset | at most 10 mV | 4.18 mV | 2.83 mV | 3.61 mV | model | trim |
+| pretrim_offset | reported | 3.50 mV worst | 2.98 mV worst | 3.47 mV worst | extracted | trim |
+| trim_range | at least 0 mV | 35.6 mV least | 38.2 mV least | 33.7 mV least | extracted | trim |
+| model_trimmed_offset | at most 10 mV | 4.18 mV | 2.82 mV | 3.62 mV | model | trim |
 | model_search_residual (own row) | at most 0.5 LSB | 0.25 LSB | 0.25 LSB | 0.25 LSB | model | trim |
-| model_gain_agreement | at most 1 dB | 0.175 dB | 0.017 dB | 0.096 dB | model against extracted | model_gain |
-| comparator_offset (own row) | at most 4 mV | 3.78 mV | 3.44 mV | 4.22 mV, not met | extracted | trim |
-| comparator_offset_end (own row) | at most 4 mV | 3.73 mV | 3.44 mV | 4.12 mV, not met | extracted | trim |
+| model_gain_agreement | at most 1 dB | 0.091 dB | 0.069 dB | 0.044 dB | model from block runs against extracted | model_gain |
+| model_conversion_gain (own row) | at least 8 dB | 11.33 dB | 14.34 dB | 9.05 dB | model from block runs | model_blocks |
+| comparator_offset (own row) | at most 4 mV | 3.83 mV | 3.44 mV | 4.22 mV, not met | extracted | trim |
+| comparator_offset_end (own row) | at most 4 mV | 3.76 mV | 3.42 mV | 4.10 mV, not met | extracted | trim |
 | nbias_reference (own row) | 18 to 22 uA | 20.39 uA | 19.66 uA | 20.94 uA | extracted | trim |
-| iip2 (stretch) | at least 30 dBm | 34.53 dBm | | | extracted | iip2 |
+| iip2 (stretch) | at least 30 dBm | 37.10 dBm | | | extracted | iip2 |
 | sar_bench | 0 failures | 0 of 438 cases | | | RTL | sar_bench |
 | sar_reset | 0 unknown outputs | 0 in 149 samples | | | RTL | sar_reset |
 | sar_route, sar_setup_slack, sar_hold_slack | 0 violations, slack at least 0 | 0 violations, 8.957 ns setup, 0.125 ns hold, worst of slow and fast | | | flow | sar_flow |
 
-The OFF-versus-ON comparison, both methods side by side (tt, extracted, same run). Both modes are judged at the crossing instants of the settled transient: the smaller switch carries 0.50% of M3 in OFF mode and 30.8% in the ON reference (vcm 1.239 V from the bench, ibias 17.43 uA for equal supply current).
+The model's parameters come from block runs at each corner (model_gain and model_blocks, extracted core): the conversion transconductance G_c of bagel_gm, bagel_switch and bagel_locm together with the IF held, R_eff of the load in parallel with the pair's and the DAC's output resistances, and C_IF from the blocks; bagel_model forms GAIN = G_c R_eff and its pole 1/(2 pi R_eff C_IF). gm is bagel_gm's alone, printed for comparison.
+
+| corner | gm (mS) | G_c (mS) | R_L (ohm) | R_eff (ohm) | C_IF a side (pF) | model pole (MHz) | model gain (dB) | transistor gain at 1 MHz (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 14.91 | 6.819 | 570.1 | 543.4 | 29.31 | 9.99 | 11.33 | 11.43 |
+| ss_cold | 16.57 | 8.816 | 622.1 | 595.3 | 31.93 | 8.37 | 14.34 | 14.27 |
+| ff_hot | 13.63 | 5.722 | 519.1 | 496.9 | 26.66 | 12.02 | 9.05 | 9.09 |
+
+The OFF-versus-ON comparison, both methods side by side (tt, extracted, same run). Both modes are judged at the crossing instants of the settled transient: the smaller switch carries 0.50% of M3 in OFF mode and 30.8% in the ON reference (vcm 1.240 V from the bench, ibias 17.44 uA for equal supply current).
 
 | figure | OFF overlap | ON reference | ON less OFF | limit | bench |
 |---|---|---|---|---|---|
 | integrated output noise, 10 kHz to 1 MHz (LPTV estimate) | 10.71 uV | 10.85 uV | +0.11 dB (noise_advantage) | at least 1 dB | noise_modes |
-| gate-to-IF transfer, 1 mV tones at 1 and 2 MHz (transient check) | 0.708 V/V | 0.317 V/V | -6.98 dB (gate_advantage, own row) | at least 1 dB | gate_transfer |
-| gate-to-IF transfer from the frozen phases | 0.210 V/V | 0.193 V/V | | | gate_transfer |
+| gate-to-IF transfer, 1 mV tones at 1 and 2 MHz (transient check) | 0.707 V/V | 0.314 V/V | -7.06 dB (gate_advantage, own row) | at least 1 dB | gate_transfer |
+| gate-to-IF transfer from the frozen phases | 0.211 V/V | 0.194 V/V | | | gate_transfer |
 
-On the schematic the same comparison read -0.08 dB and -8.55 dB. OFF overlap is not quieter than the ON reference in either method, and the transient check shows the estimate understating the OFF mode's gate path by about 10 dB. The noise bench also prints, at every corner, the tail's lowest conducting level (0.17 to 0.22 V), the transconductor's impedance there (0.59 to 0.85 kohm, against the 10 kohm that was planned) and the tail capacitance at an OFF crossing (0.39 to 0.42 pF). These, the comparator offset (over its 4 mV budget at ff_hot on one seed), the core's tail wiring and the CPU budget stand in signoff/pending with their reasons, so the run ends SIGNOFF OPEN.
+OFF overlap is not quieter than the ON reference in either method, and the transient check shows the estimate understating the OFF mode's gate path by about 10 dB. The overlap map (doc/overlap_map.md, schematic, tt) finds the same over LO drive, the cascode and the switch width: where both modes met their definitions the ON reference passed 3.24 to 12.58 dB less gate signal in transient, and the estimate's advantage stayed between -0.03 and +0.33 dB. noise_advantage, its stretch and gate_advantage are recorded out of reach with three attempts each (doc/attempts). The noise bench still prints, at every corner, the plan's retired tail figures: the tail's lowest conducting level (0.17 to 0.22 V), the transconductor's impedance there (0.59 to 0.85 kohm) and the tail capacitance at an OFF crossing (0.39 to 0.42 pF). These rows, the comparator offset (over its 4 mV budget at ff_hot on one seed), the core's tail wiring, the CPU budget and the parts not built yet (ON mode, the I/Q pair) stand in signoff/pending with their reasons, so the run ends SIGNOFF OPEN.
 
 ## Layout
 
@@ -119,12 +128,12 @@ On a fresh machine with the kit and tools installed:
 
 | command | what it does |
 |---|---|
-| `make system` | the main job: builds the SAR for co-simulation and runs the system bench at tt (power-up, calibration and a downconverted tone on the worst of 20 mismatch seeds), about 17 minutes on one core |
+| `make system` | the main job: builds the SAR for co-simulation and runs the system bench at tt (power-up, calibration and a downconverted tone on the worst of 20 mismatch seeds), about 13 minutes on one core |
 | `make check` | the test command: builds everything from source (the SAR, the drawn cells' GDS and the core's extraction), runs the project's tests and its layout rule check, then `signoff run` on each configuration in signoff/ and prints signoff/pending |
 
 .ci/run installs what the checks need (Debian's packages for a missing ngspice, Icarus Verilog, make or patch, and numpy and pytest from PyPI), checks that signoff, KLayout, the kit and the OpenROAD flow are there, and calls `make check`.
 
-Two longer runs stay outside CI, and their tables are committed: `make crossings` runs each block's shortest bench at five crossing corners (doc/crossings.md), and `make clock_delay` runs the system bench at tt and ff_hot with the calibration clock moved by a quarter LO period at a time (doc/clock_delay.md).
+Three longer runs stay outside CI, and their tables are committed: `make crossings` runs each block's shortest bench at five crossing corners on the extracted core (doc/crossings.md), `make clock_delay` runs the system bench at tt and ff_hot with the calibration clock moved by a quarter LO period at a time (doc/clock_delay.md), and `make overlap_map` runs gate_transfer and noise_modes on the schematic at tt over LO drive, the cascode and the switch width (doc/overlap_map.md, about 170 CPU-minutes).
 
 ## CPU time
 

@@ -2,6 +2,8 @@
 
 BAGEL is a single-balanced active downconversion mixer for a 2.4 GHz direct-conversion receiver, on IHP SG13G2 with sg13_lv devices at 1.2 V. An NMOS transconductor with a common-gate cascode drives an NMOS switching pair into rppd loads with a cmim IF low-pass. The switching pair runs in OFF overlap mode: a replica sets the LO common mode so that both switches are off at each LO crossing. At every power-up a 6-bit current-steering DAC, a StrongARM comparator and a SAR controller null the differential IF offset, and the SAR then stops the comparator clock.
 
+OFF overlap is the specification's mode, and at 2.44 GHz in this process it costs switch gate noise. With a tail small enough to follow the gates, the switches are off at a crossing only while the tail sits at the transconductor's floor, where M3 and its cascode leave saturation, and a switch's gate noise then reaches the IF through the tail by a path that the frozen-phase noise estimate cannot see. Against a true ON overlap of the same core at equal supply current, OFF overlap passes 7.06 dB more gate signal to the IF in transient (tt, extracted), and the overlap map finds the ON reference quieter by 3.2 to 12.6 dB over LO drive, cascode and switch width (doc/overlap_map.md, schematic, tt). The noise-advantage rows are recorded out of reach.
+
 ## Block diagram
 
 ```
@@ -61,36 +63,37 @@ All figures come from the final whole run of .ci/run on a clean clone (`signoff 
 | figure | limit | tt | ss_cold | ff_hot | margin | tag |
 |---|---|---|---|---|---|---|
 | DSB noise figure at 100 kHz (LPTV estimate) | at most 22 dB | 6.28 dB | 4.82 dB | 7.67 dB | 14.3 dB | extracted |
-| conversion gain into 2 pF | at least 8 dB | 11.38 dB | 14.23 dB | 9.05 dB | 1.05 dB | extracted |
-| IF -3 dB bandwidth | at least 4 MHz | 9.62 MHz | 8.20 MHz | 11.73 MHz | 4.20 MHz | extracted |
+| conversion gain into 2 pF | at least 8 dB | 11.39 dB | 14.25 dB | 9.06 dB | 1.06 dB | extracted |
+| IF -3 dB bandwidth | at least 4 MHz | 9.67 MHz | 8.27 MHz | 11.80 MHz | 4.27 MHz | extracted |
 | supply current while receiving | at most 2.6 mA | 1.130 mA | | | 1.47 mA | extracted |
-| main function: trim, then a tone through the trimmed path | at least 8 dB | 12.18 dB | 14.13 dB | 9.75 dB | 1.75 dB | extracted |
-| IF offset after trim, comparator included (system) | at most 10 mV | 1.08 mV | 0.76 mV | 1.99 mV | 8.0 mV | extracted |
+| main function: trim, then a tone through the trimmed path | at least 8 dB | 11.37 dB | 14.13 dB | 9.75 dB | 1.75 dB | extracted |
+| IF offset after trim, comparator included (system) | at most 10 mV | 1.39 mV | 0.76 mV | 1.99 mV | 8.0 mV | extracted |
 | calibration time from reset release | at most 2 us | 1.45 us | 1.45 us | 1.45 us | 0.55 us | extracted |
 | planted +30 and -30 mV offsets after trim (own rows) | at most 10 mV | 0.46 and 0.25 mV | | | 9.5 mV | extracted |
-| pre-trim IF offset | reported | 3.53 mV | 3.01 mV | 3.48 mV | | extracted |
-| trim reach beyond the pre-trim offset | at least 0 mV | 35.5 mV | 37.7 mV | 33.7 mV | 33.7 mV | extracted |
-| comparator offset inside the top cell (own row) | at most 4 mV | 3.78 mV | 3.44 mV | 4.22 mV | -0.22 mV, not met | extracted |
-| the same at the lowest IF node (own row) | at most 4 mV | 3.73 mV | 3.44 mV | 4.12 mV | -0.12 mV, not met | extracted |
+| pre-trim IF offset | reported | 3.50 mV | 2.98 mV | 3.47 mV | | extracted |
+| trim reach beyond the pre-trim offset | at least 0 mV | 35.6 mV | 38.2 mV | 33.7 mV | 33.7 mV | extracted |
+| comparator offset inside the top cell (own row) | at most 4 mV | 3.83 mV | 3.44 mV | 4.22 mV | -0.22 mV, not met | extracted |
+| the same at the lowest IF node (own row) | at most 4 mV | 3.76 mV | 3.42 mV | 4.10 mV | -0.10 mV, not met | extracted |
 | nbias reference current (own row) | 18 to 22 uA | 20.39 uA | 19.66 uA | 20.94 uA | 1.06 uA | extracted |
-| IF offset after the model's trim | at most 10 mV | 4.18 mV | 2.83 mV | 3.61 mV | 5.8 mV | model |
+| IF offset after the model's trim | at most 10 mV | 4.18 mV | 2.82 mV | 3.62 mV | 5.8 mV | model |
 | residual from offsets at 1/4 and 3/4 LSB (own row) | at most 0.5 LSB | 0.25 LSB | 0.25 LSB | 0.25 LSB | 0.25 LSB | model |
-| model gain less transistor gain at 1 MHz | at most 1 dB | 0.175 dB | 0.017 dB | 0.096 dB | 0.825 dB | model against extracted |
-| OFF-versus-ON noise advantage (estimate) | at least 1 dB | +0.11 dB | | | -0.89 dB, not met | extracted |
-| OFF-versus-ON noise advantage, stretch | at least 3 dB | +0.11 dB | | | not met | extracted |
-| gate-to-IF advantage, transient check (own row) | at least 1 dB | -6.99 dB | | | -7.99 dB, not met | extracted |
-| IIP2, two tones, worst seed (stretch) | at least 30 dBm | 34.53 dBm | | | 4.5 dB | extracted |
+| model gain less transistor gain at 1 MHz | at most 1 dB | 0.091 dB | 0.069 dB | 0.044 dB | 0.909 dB | model from block runs against extracted |
+| the model's own conversion gain (own row) | at least 8 dB | 11.33 dB | 14.34 dB | 9.05 dB | 1.05 dB | model from block runs |
+| OFF-versus-ON noise advantage (estimate) | at least 1 dB | +0.11 dB | | | -0.89 dB, not met, out of reach | extracted |
+| OFF-versus-ON noise advantage, stretch | at least 3 dB | +0.11 dB | | | not met, out of reach | extracted |
+| gate-to-IF advantage, transient check (own row) | at least 1 dB | -7.06 dB | | | -8.06 dB, not met, out of reach | extracted |
+| IIP2, two tones, worst seed (stretch) | at least 30 dBm | 37.10 dBm | | | 7.1 dB | extracted |
 | SAR bench failures | 0 | 0 of 438 cases | | | | RTL |
 | outputs X or Z after reset | 0 | 0 in 149 samples | | | | RTL |
-| route violations, setup and hold slack at 10 MHz, slow and fast, 5% derate | 0, at least 0 ns | 0, 8.957 ns, 0.125 ns | | | 0.125 ns | flow |
+| route violations, setup and hold slack at 10 MHz, slow and fast, 5% derate | 0, at least 0 ns | 0 violations, 8.957 ns setup, 0.125 ns hold, worst of slow and fast | | | | flow |
 
-The model's parameters at each corner (model_gain, extracted block runs):
+The model's parameters at each corner, from block runs (model_gain and model_blocks, extracted core): G_c is the conversion transconductance of bagel_gm, bagel_switch and bagel_locm together with the IF held, so OFF overlap's loss at each crossing is in it; R_eff is the load in parallel with the pair's and the DAC's output resistances; gm is bagel_gm's alone. The model's gain is G_c R_eff and its pole 1/(2 pi R_eff C_IF).
 
-| corner | gm (mS) | switching loss | R_L (ohm) | C_IF, differential (pF) | IF pole (MHz) | model gain (dB) | transistor gain (dB) |
-|---|---|---|---|---|---|---|---|
-| tt | 14.90 | 0.722 | 535.2 | 14.90 | 9.98 | 11.23 | 11.41 |
-| ss_cold | 16.58 | 0.842 | 585.5 | 16.29 | 8.34 | 14.26 | 14.27 |
-| ff_hot | 13.62 | 0.663 | 491.3 | 13.52 | 11.99 | 8.99 | 9.08 |
+| corner | gm (mS) | G_c (mS) | R_L (ohm) | R_eff (ohm) | C_IF a side (pF) | IF pole (MHz) | model gain (dB) | transistor gain (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 14.91 | 6.819 | 570.1 | 543.4 | 29.31 | 9.99 | 11.33 | 11.43 |
+| ss_cold | 16.57 | 8.816 | 622.1 | 595.3 | 31.93 | 8.37 | 14.34 | 14.27 |
+| ff_hot | 13.63 | 5.722 | 519.1 | 496.9 | 26.66 | 12.02 | 9.05 | 9.09 |
 
 The drawn cells (signoff/bagel_CELL.toml, extracted):
 
@@ -106,11 +109,15 @@ The drawn cells (signoff/bagel_CELL.toml, extracted):
 
 ![Conversion gain against IF frequency](datasheet_gain.png)
 
-Conversion gain against IF frequency at the three corners, from the gain bench's nine tones (extracted).
+Conversion gain against IF frequency at the three corners, from the gain bench's eight tones (extracted).
 
 ![Output noise in OFF and ON mode](datasheet_noise.png)
 
-Left: output noise density of the LPTV estimate from 64 frozen LO phases, OFF overlap and the ON reference at equal supply current (tt, extracted, noise_modes). Both modes are judged at the crossing instants of the settled transient: the smaller switch carries 0.50% of M3 in OFF overlap and 30.8% in the ON reference (vcm 1.239 V from the bench, ibias 17.43 uA). The estimate cannot see the gate noise that the tail capacitance carries at 2.44 GHz, so the right-hand panel gives the transient check beside it: the transfer of a small tone in series with each switch gate to the IF, in a transient with the LO running, against the same transfer from the frozen phases. In the transient, OFF overlap passes 0.708 V/V of the gate to the IF and the ON reference 0.317 V/V; the frozen phases read 0.210 and 0.193 V/V.
+Left: output noise density of the LPTV estimate from 64 frozen LO phases, OFF overlap and the ON reference at equal supply current (tt, extracted, noise_modes). Both modes are judged at the crossing instants of the settled transient: the smaller switch carries 0.50% of M3 in OFF overlap and 30.8% in the ON reference (vcm 1.240 V from the bench, ibias 17.44 uA). The estimate cannot see the gate noise that the tail capacitance carries at 2.44 GHz, so the right-hand panel gives the transient check beside it: the transfer of a small tone in series with each switch gate to the IF, in a transient with the LO running, against the same transfer from the frozen phases. In the transient, OFF overlap passes 0.707 V/V of the gate to the IF and the ON reference 0.314 V/V; the frozen phases read 0.211 and 0.194 V/V.
+
+![Gate-to-IF transfer of both modes against LO power](overlap_map.png)
+
+The transient gate-to-IF transfer of OFF overlap and the ON reference against LO power, with the map's other variants (make overlap_map, schematic, tt; doc/overlap_map.md). Hollow markers are runs in which a mode missed its definition.
 
 ![Calibration transient](datasheet_calibration.png)
 
@@ -130,8 +137,8 @@ The drawn core: the transconductor (lower left), the switching pair on its tail,
 
 These stand in signoff/pending with their figures and reasons:
 
-- The OFF-versus-ON noise advantage (+0.11 dB against 1 dB, and the 3 dB stretch) and the transient gate advantage (-6.99 dB against 1 dB): with the tail small enough to follow the gates, the switches are off at a crossing only while the tail sits at the transconductor's floor, where M3 and its cascode leave saturation and pass gate noise on. Three recorded attempts did not change that (doc/design_notes.md).
-- The transconductor's impedance at the tail's lowest conducting level (0.59 to 0.85 kohm against 10 kohm) and the tail capacitance at an OFF crossing (0.39 to 0.42 pF against about 0.12 pF), for the same reason.
-- The comparator offset at ff_hot on one seed (4.22 mV against the 4 mV of the offset budget), after three recorded attempts; the trimmed offset holds at every corner.
+- The OFF-versus-ON noise advantage (+0.11 dB against 1 dB, and the 3 dB stretch) and the transient gate advantage (-7.06 dB against 1 dB), recorded out of reach with three attempts each (doc/attempts); the best figures are +0.33 dB (10 um switches, LO +10 dBm) and -3.24 dB (LO +12 dBm), both on the schematic at tt.
+- The comparator offset at ff_hot on one seed (4.22 mV against the 4 mV of the offset budget), after three recorded attempts; the trimmed offset holds at every corner, for that seed through the model's row.
 - The core's tail wiring (15.47 fF against 15 fF), after three recorded attempts.
-- The CPU time of a whole run (248 CPU-minutes, 41 minutes on 8 cores) against its budget.
+- The CPU time of a whole run (README, "CPU time") against 120 CPU-minutes, after three recorded attempts.
+- ON mode and the I/Q pair, not built yet.

@@ -239,11 +239,11 @@ The first flow run left Yosys's Liberty cache in /tmp, where later runs would ha
 
 ### The flow's synthesis stalled in ABC
 
-One whole run stopped for 30 minutes in the flow's Yosys step, after ABC had written its netlist, and the same flow alone took a minute. Yosys 0.69 keeps ABC as a child process behind two pipes: it sends `source abc.script`, reads ABC's output until the line YOSYS_ABC_DONE that the script echoes last, and at the end of the pass closes ABC's input and waits for it to exit. The flow's mapping of bagel_sar is one ABC run without -dff, which Yosys makes on its main thread, so a stall after the netlist is written can only be Yosys waiting for the end marker or for ABC's exit while ABC waits for input. We could not make it happen again: 400 synthesis runs, 4 at a time while other simulations loaded the remaining cores, and runs with TMPDIR paths of 26 to 246 characters (a length-dependent stall has been reported elsewhere) all ended in 4 to 11 seconds. The cause is therefore in the installed Yosys and not found. We do not retry the flow, since a retry would hide it. The flow script now watches the CPU time of the flow's whole process tree once a second, and a tree that uses none over 90 polls in a row is ended and the run fails, with each process's state, kernel wait channel and command line in the message and in stall.txt beside the flow's log. A stalled flow therefore fails in about a minute and a half instead of holding CI for 30 minutes, and its record says where it stood. The whole CI run on a clean clone after the cost cuts met the stall again, with seven simulations beside the flow: ABC had written output.blif and sat in do_select waiting for its next command, and Yosys sat in anon_pipe_read on ABC's output pipe, so the end marker that the script echoes after write_blif never reached Yosys. The watch ended the flow after 90 idle polls and the three flow rows failed with that record. The cause lies between the installed Yosys and its ABC, which the project does not build, so the three rows stand in signoff/pending with reasons that begin with 'tool:', and a run in which the flow finishes judges them as before.
+One whole run stopped for 30 minutes in the flow's Yosys step, after ABC had written its netlist, and the same flow alone took a minute. Yosys 0.69 keeps ABC as a child process behind two pipes: it sends `source abc.script`, reads ABC's output until the line YOSYS_ABC_DONE that the script echoes last, and at the end of the pass closes ABC's input and waits for it to exit. The flow's mapping of bagel_sar is one ABC run without -dff, which Yosys makes on its main thread, so a stall after the netlist is written can only be Yosys waiting for the end marker or for ABC's exit while ABC waits for input. We could not make it happen again: 400 synthesis runs, 4 at a time while other simulations loaded the remaining cores, and runs with TMPDIR paths of 26 to 246 characters (a length-dependent stall has been reported elsewhere) all ended in 4 to 11 seconds. The cause is therefore in the installed Yosys and not found. We do not retry the flow, since a retry would hide it. The flow script now watches the CPU time of the flow's whole process tree once a second, and a tree that uses none over 90 polls in a row is ended and the run fails, with each process's state, kernel wait channel and command line in the message and in stall.txt beside the flow's log. A stalled flow therefore fails in about a minute and a half instead of holding CI for 30 minutes, and its record says where it stood. Both whole CI runs on a clean clone after the cost cuts met the stall again: ABC had written output.blif and sat in do_select waiting for its next command, while Yosys sat in anon_pipe_read on ABC's output pipe, so Yosys never took ABC's reply as ended; the watch ended the flow after 90 idle polls and the three flow rows failed with that record. CI runs with an empty environment, and the trigger is TERM: the flow alone (`signoff sim sar_flow`) hung with TERM unset or dumb in every try (five runs, whatever HOME, LANG or the Python variables held) and finished in under a minute with TERM=xterm in every try (three runs, and the 400 synthesis runs above, which had it). Why the installed Yosys and ABC depend on it we did not find. The flow script now gives the flow TERM=xterm, and the stall watch stays, so a hang from another cause still fails.
 
 ## Cost of the whole run
 
-The last whole run before this section took 248 single-thread CPU-minutes. Three attempts on the cost are recorded here: the cuts of the notes below, which brought the whole run on a clean clone to about 131 CPU-minutes and 28 minutes on 8 cores, over the 120 that the specification's part may take; trapezoidal integration of the system transient; and 20 ps steps under it. The system bench is what is left: each corner is a 20-seed search of two-code offset runs (about 3.9 CPU-minutes) and then a 2.5 us transient from power-up with the SAR in Icarus, at about 3.8 CPU-minutes a microsecond, which cannot be shorter than reset release (0.2 us), the calibration (1.45 us), the settling before the offset window (0.25 us) and one period of the 2 MHz tone (0.5 us). The measured figures stand in signoff/pending as ci_cpu_budget.
+The last whole run before this section took 248 single-thread CPU-minutes. Three attempts on the cost are recorded here: the cuts of the notes below, which brought the whole run on a clean clone to about 131 CPU-minutes and 28 minutes on 8 cores, over the 120 that the specification's part may take; trapezoidal integration of the system transient; and 20 ps steps under it. The system bench is what is left: each corner is a 20-seed search of two-code offset runs (about 3.9 CPU-minutes) and then a 2.5 us transient from power-up with the SAR in Icarus, at about 3.8 CPU-minutes a microsecond, which cannot be shorter than reset release (0.2 us), the calibration (1.45 us), the settling before the offset window and the tone (0.35 us) and one period of the 2 MHz tone (0.5 us). The measured figures stand in signoff/pending as ci_cpu_budget.
 
 ### The gain bench's 0.5 MHz tone
 
