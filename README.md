@@ -110,7 +110,7 @@ The four core blocks are drawn by one KLayout script each (layout/), which place
 
 | cell | area (um2) | own row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| bagel_switch | 98 | tail capacitance of the pair at an OFF crossing | at most 80 fF | 37.17 fF | 37.32 fF | 37.83 fF |
+| bagel_switch | 98 | tail capacitance of the pair at an OFF crossing, gates at the corner's replica vcm | at most 80 fF | 37.70 fF | 39.26 fF | 36.94 fF |
 | bagel_gm | 6066 | rf to tail transconductance at 2.44 GHz | at least 8.22 mS | 14.07 mS | 15.36 mS | 14.31 mS |
 | bagel_load | 12822 | IF pole of the load into the baseband input | at least 4 MHz | 9.88 MHz | 8.29 MHz | 11.96 MHz |
 | bagel_trimdac | 5897 | differential step at mid-scale | 1.56 to 8.8 uA | 2.273 uA | 2.276 uA | 2.276 uA |
@@ -137,25 +137,27 @@ Three longer runs stay outside CI, and their tables are committed: `make crossin
 
 ## CPU time
 
-The final whole run of .ci/run on a clean clone took 41.1 minutes of wall time on 8 cores and 248 single-thread CPU-minutes (user time), 34 minutes of it in the spec check of signoff/bagel.toml and 4 in its planted faults, which rerun the gain bench at every corner; building the GDS and the extraction, the tests, the layout rule check and the five drawn cells' configurations took the rest. That is over the 30 minutes that CI allows on 8 cores: the system bench is the longest chain, since each corner is one job that runs its 20-seed offset search and then the calibration transient with the SAR, while the 60 trim samples and the noise benches fill the other cores. signoff does not report CPU time by bench, so the table gives single-bench runs (`signoff sim signoff/bagel.toml BENCH --corner CORNER -j 1`) on this machine while other runs shared it, on the extracted core where the row says so and on the schematic before it was drawn otherwise.
+The final whole run of .ci/run on a clean clone (CI=true, empty HOME, timed as a whole with /usr/bin/time; commit named under Results) took 28.2 minutes of wall time on 8 cores and 131.9 single-thread CPU-minutes (7807 s user and 109 s system time), against the 30 minutes and 120 CPU-minutes that the specification's part may take. The wall time is met; the CPU time is not, and stands in signoff/pending as ci_cpu_budget after three recorded attempts (doc/design_notes.md, "Cost of the whole run"). The run before the cuts took 248 CPU-minutes and 41 minutes.
 
-| bench | runs | CPU-minutes |
-|---|---|---|
-| system | 3 corners, each 20 offset runs then 2.5 us with the SAR | about 50 on the schematic (16 to 17 a corner, 7.5 to 10 of it the seed search) |
-| trim | 60 samples and 3 typical draws | about 1.5 a sample on the extracted core (90 in all), the model's part about a second of it |
-| noise_modes | tt, two modes, ON search | 16 on the schematic |
-| noise | 3 corners | 6.3 at tt on the extracted core; 16 for three corners on the schematic |
-| iip2 | tt, seed search and two tone pairs | about 15 on the schematic |
-| gain | 3 corners | 5.3 at tt and 5.4 at ff_hot on the extracted core |
-| gate_transfer | tt, two modes, ON search | 14.3 on the extracted core |
-| system_offset | tt, two planted offsets | 12 on the schematic |
-| model_gain | 3 corners, block runs and one transistor tone each | 9.2 on the extracted core |
-| supply | tt | 1 |
-| sar_bench, sar_reset, sar_flow | one run each | under 1 together (the flow about 0.9) |
-| the drawn cells' configurations | DRC, LVS, extraction and one row each, the core's two planted faults | under 1 together |
-| planted faults of signoff/bagel.toml | gain at 3 corners, sar_bench once | about 16 |
+The table gives each bench's runs in that run, from `python3 doc/run_times.py build/signoff/bagel`, which sums the time from each simulation's command file to its log; each run is one single-thread process, so this is its time on one core, slightly over its CPU time while eight shared the machine. Building the GDS and the extraction, the tests, the layout rule check and the five drawn cells' configurations took the rest, about 3 CPU-minutes. Every bench ended within half of its time-out: the longest single runs are system_offset (14.7 minutes against 40) and a system corner (about 12.8 against 45).
 
-The extraction that the benches simulate has its fingers merged (doc/layout.md); on Magic's own netlist, with one device a finger, the gain bench at tt took 24.5 CPU-minutes. The slower machine that CI may also run on took 1.7 times as long per bench in the first cut, so a whole run there would need about 420 CPU-minutes, which does not fit a 2-core machine's two hours; this is on the pending list as ci_cpu_budget.
+| bench | runs | CPU-minutes | budget |
+|---|---|---|---|
+| system | 3 corners, each a 20-seed search of two-code offset runs and a 2.5 us calibration transient with the SAR | 38.3 | 18 |
+| trim | 60 samples and 3 typical draws | 28.3 | 25 |
+| system_offset | tt, two planted offsets, each a 1.9 us calibration | 14.7 | 10 |
+| gain | 3 corners, 1.1 us | 9.3 | 12 |
+| iip2 | tt, seed search and two tone pairs | 8.6 | 5 |
+| gate_transfer | tt, two modes, ON search | 6.9 | 8 |
+| noise | 3 corners | 5.5 | 10 |
+| model_gain, model_blocks | 3 corners, block runs and one transistor tone each; block runs alone | 4.3 and 0.8 | 5 |
+| noise_modes | tt, two modes, ON search | 3.6 | 7 |
+| supply | tt | 0.9 | 1 |
+| sar_flow, sar_bench, sar_reset | one run each | 0.9 | 3 |
+| planted faults of signoff/bagel.toml | the model's gain equation (model_gain at 3 corners), the coupling capacitor (model_blocks), the synchroniser (sar_bench) | 9.3 | 3 |
+| all benches and faults | | 131.4 | |
+
+The extraction that the benches simulate has its fingers merged (doc/layout.md); on Magic's own netlist, with one device a finger, the gain bench at tt took 24.5 CPU-minutes against 5.3 merged, with the 2 us window of the time.
 
 ## Layout of the project
 

@@ -99,7 +99,7 @@ The drawn cells (signoff/bagel_CELL.toml, extracted):
 
 | cell | area (um2) | own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| bagel_switch | 98 | tail capacitance at an OFF crossing, at most 80 fF | 37.2 fF | 37.3 fF | 37.8 fF |
+| bagel_switch | 98 | tail capacitance at an OFF crossing, at most 80 fF | 37.7 fF | 39.3 fF | 36.9 fF |
 | bagel_gm | 6066 | rf to tail transconductance, at least 8.22 mS | 14.07 mS | 15.36 mS | 14.31 mS |
 | bagel_load | 12822 | IF pole into 2 pF, at least 4 MHz | 9.88 MHz | 8.29 MHz | 11.96 MHz |
 | bagel_trimdac | 5897 | step at mid-scale, 1.56 to 8.8 uA | 2.273 uA | 2.276 uA | 2.276 uA |
