@@ -139,7 +139,7 @@ Three longer runs stay outside CI, and their tables are committed: `make crossin
 
 The final whole run of .ci/run on a clean clone (CI=true, empty HOME, timed as a whole with /usr/bin/time; commit named under Results) took 28.2 minutes of wall time on 8 cores and 131.9 single-thread CPU-minutes (7807 s user and 109 s system time), against the 30 minutes and 120 CPU-minutes that the specification's part may take. The wall time is met; the CPU time is not, and stands in signoff/pending as ci_cpu_budget after three recorded attempts (doc/design_notes.md, "Cost of the whole run"). The run before the cuts took 248 CPU-minutes and 41 minutes.
 
-The table gives each bench's runs in that run, from `python3 doc/run_times.py build/signoff/bagel`, which sums the time from each simulation's command file to its log; each run is one single-thread process, so this is its time on one core, slightly over its CPU time while eight shared the machine. Building the GDS and the extraction, the tests, the layout rule check and the five drawn cells' configurations took the rest, about 3 CPU-minutes. Every bench ended within half of its time-out: the longest single runs are system_offset (14.7 minutes against 40) and a system corner (about 12.8 against 45).
+The table gives each bench's runs in that run, from `python3 doc/run_times.py build/signoff/bagel`, which sums the time from each simulation's command file to its log; each run is one single-thread process, so this is its time on one core, slightly over its CPU time while eight shared the machine. Building the GDS and the extraction, the tests, the layout rule check and the five drawn cells' configurations took the rest of the CPU time; since the table sums run times rather than CPU time, it does not give that rest exactly. Every bench ended within half of its time-out: the longest single runs are system_offset (14.7 minutes against its 40) and a system corner (13.0 at most, against 45).
 
 | bench | runs | CPU-minutes | budget |
 |---|---|---|---|

@@ -85,7 +85,7 @@ All figures come from the final whole run of .ci/run on a clean clone (`signoff 
 | IIP2, two tones, worst seed (stretch) | at least 30 dBm | 37.10 dBm | | | 7.1 dB | extracted |
 | SAR bench failures | 0 | 0 of 438 cases | | | | RTL |
 | outputs X or Z after reset | 0 | 0 in 149 samples | | | | RTL |
-| route violations, setup and hold slack at 10 MHz, slow and fast, 5% derate | 0, at least 0 ns | 0 violations, 8.957 ns setup, 0.125 ns hold, worst of slow and fast | | | | flow |
+| route violations, setup and hold slack at 10 MHz, slow and fast, 5% derate | 0, at least 0 ns | 0 violations, 8.957 ns setup, 0.125 ns hold, worst of slow and fast | | | 0.125 ns | flow |
 
 The model's parameters at each corner, from block runs (model_gain and model_blocks, extracted core): G_c is the conversion transconductance of bagel_gm, bagel_switch and bagel_locm together with the IF held, so OFF overlap's loss at each crossing is in it; R_eff is the load in parallel with the pair's and the DAC's output resistances; gm is bagel_gm's alone. The model's gain is G_c R_eff and its pole 1/(2 pi R_eff C_IF).
 
