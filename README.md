@@ -1,6 +1,6 @@
 # BAGEL
 
-BAGEL is a single-balanced active downconversion mixer for a 2.4 GHz direct-conversion receiver, on IHP SG13G2 with sg13_lv devices at 1.2 V. Its switching pair runs in OFF overlap mode: the LO common mode is set by a replica so that at each LO crossing both switches are off, which is meant to close the direct path for the switches' flicker noise to the zero-IF output. At every power-up a 6-bit current-steering DAC, a StrongARM comparator and a SAR controller null the differential IF offset, and the SAR then stops the comparator clock.
+BAGEL is a single-balanced active downconversion mixer for a 2.4 GHz direct-conversion receiver, on IHP SG13G2 with sg13_lv devices at 1.2 V. Its switching pair runs in OFF overlap mode: the LO common mode is set by a replica so that at each LO crossing both switches are off, which is meant to close the direct path for the switches' flicker noise to the zero-IF output. At every power-up a 6-bit current-steering DAC, a StrongARM comparator and a SAR controller null the differential IF offset, and the SAR then stops the comparator clock. From reset release until done, rf must carry no signal, as in every bench: a signal at rf enters the comparator's decisions as IF offset.
 
 Every block is transistors on the kit, and the SAR logic runs in the whole-circuit simulation. The core (transconductor, switching pair, loads and trim DAC) is drawn from the kit's PCells as one cell, passes DRC and LVS, and every bench simulates its extraction; the LO CM network and the comparator are not drawn, and the benches simulate their schematics.
 
@@ -70,8 +70,8 @@ Figures from the final whole run of .ci/run on a clean clone (`signoff run signo
 | conversion_gain | at least 8 dB | 11.01 dB | 13.85 dB | 8.73 dB | schematic | gain |
 | if_bandwidth | at least 4 MHz | 9.67 MHz | 8.27 MHz | 11.80 MHz | extracted | gain |
 | supply_current | at most 2.6 mA | 1.130 mA | | | extracted | supply |
-| nf_dsb (LPTV estimate) | at most 22 dB | 6.28 dB | 4.82 dB | 7.67 dB | extracted | noise |
-| nf_dsb (LPTV estimate) | at most 22 dB | 6.43 dB | 4.97 dB | 7.79 dB | schematic | noise |
+| nf_dsb (LPTV estimate, without the switch gate noise through the tail) | at most 22 dB | 6.28 dB | 4.82 dB | 7.67 dB | extracted | noise |
+| nf_dsb (LPTV estimate, without the switch gate noise through the tail) | at most 22 dB | 6.43 dB | 4.97 dB | 7.79 dB | schematic | noise |
 | pretrim_offset | reported | 3.50 mV worst | 2.98 mV worst | 3.47 mV worst | extracted | trim |
 | trim_range | at least 0 mV | 35.6 mV least | 38.2 mV least | 33.7 mV least | extracted | trim |
 | model_trimmed_offset | at most 10 mV | 4.18 mV | 2.82 mV | 3.62 mV | model | trim |

@@ -54,6 +54,7 @@ bagel_sar: clk (10 MHz), rst_n (asynchronous, active low, released through a two
 | IF load | 2 pF on each IF node |
 | bias | 20 uA into ibias |
 | calibration clock | 10 MHz |
+| rf during calibration | no signal from reset release until done, as in the benches; a signal at rf enters the comparator's decisions as IF offset |
 | start-up | vcm settles within 1 mV about 1 us after vdd and ibias are up at ss_cold (0.7 us at tt); the calibration tolerates decisions before that (the benches release rst_n 0.2 us after power-up) |
 
 ## Performance
@@ -62,7 +63,7 @@ All figures come from the final whole run of .ci/run on a clean clone (`signoff 
 
 | figure | limit | tt | ss_cold | ff_hot | margin | tag |
 |---|---|---|---|---|---|---|
-| DSB noise figure at 100 kHz (LPTV estimate) | at most 22 dB | 6.28 dB | 4.82 dB | 7.67 dB | 14.3 dB | extracted |
+| DSB noise figure at 100 kHz (LPTV estimate, without the switch gate noise through the tail) | at most 22 dB | 6.28 dB | 4.82 dB | 7.67 dB | 14.3 dB, of the estimate | extracted |
 | conversion gain into 2 pF | at least 8 dB | 11.39 dB | 14.25 dB | 9.06 dB | 1.06 dB | extracted |
 | IF -3 dB bandwidth | at least 4 MHz | 9.67 MHz | 8.27 MHz | 11.80 MHz | 4.27 MHz | extracted |
 | supply current while receiving | at most 2.6 mA | 1.130 mA | | | 1.47 mA | extracted |
@@ -86,6 +87,8 @@ All figures come from the final whole run of .ci/run on a clean clone (`signoff 
 | SAR bench failures | 0 | 0 of 438 cases | | | | RTL |
 | outputs X or Z after reset | 0 | 0 in 149 samples | | | | RTL |
 | route violations, setup and hold slack at 10 MHz, slow and fast, 5% derate | 0, at least 0 ns | 0 violations, 8.957 ns setup, 0.125 ns hold, worst of slow and fast | | | 0.125 ns | flow |
+
+The transient check passes 0.707 V/V of a switch gate signal to the IF against 0.211 V/V from the frozen phases (gate_transfer, tt, extracted), so the mixer's noise figure lies above the estimate.
 
 The model's parameters at each corner, from block runs (model_gain and model_blocks, extracted core): G_c is the conversion transconductance of bagel_gm, bagel_switch and bagel_locm together with the IF held, so OFF overlap's loss at each crossing is in it; R_eff is the load in parallel with the pair's and the DAC's output resistances; gm is bagel_gm's alone. The model's gain is G_c R_eff and its pole 1/(2 pi R_eff C_IF).
 
