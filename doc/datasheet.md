@@ -88,7 +88,7 @@ All figures come from the final whole run of .ci/run on a clean clone (`signoff 
 | outputs X or Z after reset | 0 | 0 in 149 samples | | | | RTL |
 | route violations, setup and hold slack at 10 MHz, slow and fast, 5% derate | 0, at least 0 ns | 0 violations, 8.957 ns setup, 0.125 ns hold, worst of slow and fast | | | 0.125 ns | flow |
 
-The transient check passes 0.707 V/V of a switch gate signal to the IF against 0.211 V/V from the frozen phases (gate_transfer, tt, extracted), so the mixer's noise figure lies above the estimate.
+In OFF overlap, the transient check passes 0.707 V/V of a switch gate signal to the IF against 0.211 V/V from the frozen phases (gate_transfer in the final whole run, tt, extracted), so the mixer's noise figure lies above the estimate.
 
 The model's parameters at each corner, from block runs (model_gain and model_blocks, extracted core): G_c is the conversion transconductance of bagel_gm, bagel_switch and bagel_locm together with the IF held, so OFF overlap's loss at each crossing is in it; R_eff is the load in parallel with the pair's and the DAC's output resistances; gm is bagel_gm's alone. The model's gain is G_c R_eff and its pole 1/(2 pi R_eff C_IF).
 
